@@ -1,0 +1,45 @@
+# gt_osc build and checks
+
+PYTHON ?= python3
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+LIMITS := $(wildcard signoff/*.limits.toml)
+RUNS := $(filter-out $(LIMITS),$(CONFIGS))
+CORNER ?= tt
+
+.PHONY: setup demo test pytest signoff sizing plots clean
+
+# Install the Python package and its test and plot extras
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test,plot]'
+
+# Run the oscillator at one corner, print its figures and plot its waveforms
+demo: setup
+	signoff sim signoff/gt_osc.toml freq --corner $(CORNER)
+	$(PYTHON) -m gtosc.plot build/signoff/gt_osc.sim.freq/spec/freq/$(CORNER) build/gt_osc_$(CORNER).png
+
+# Run the unit tests and every signoff configuration
+test: pytest signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(RUNS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
+	  cat build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF FAIL\|^SIGNOFF ERROR' && status=1; \
+	  [ $$code -le 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Print the gm/ID and current-density tables
+sizing:
+	$(PYTHON) sizing/gmid.py
+
+# Redraw the committed plots from the last freq run at tt
+plots:
+	$(PYTHON) -m gtosc.plot build/signoff/gt_osc.sim.freq/spec/freq/tt doc/waveforms.png
+
+clean:
+	rm -rf build

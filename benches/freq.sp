@@ -1,0 +1,50 @@
+gt_osc frequency, current and phases at 16 and 160 nA
+.include $ROOT/cells/gt_osc.spice
+.include $ROOT/benches/fixture.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vbench 0 1.8
+
+* control current through the bench sink
+iref vbench ref dc 16n
+xsink iin_sink ref 0 gt_sink
+viin iin iin_sink 0
+
+* oscillator and its loads
+xdut vdd 0 iin clk phi1 phi2 gt_osc
+cclk clk 0 20f
+cphi1 phi1 0 20f
+cphi2 phi2 0 20f
+
+* start from a reset ramp
+.ic v(xdut.vc)=0 v(xdut.rst)=0
+
+.save v(clk) v(phi1) v(phi2) v(xdut.rst) v(xdut.trip) v(xdut.vc) i(vdd) i(viin)
+
+.control
+option method=gear
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* run at 16 nA
+tran 10n 300u
+let rst = v(xdut.rst)
+let trip = v(xdut.trip)
+let vc = v(xdut.vc)
+let idd = -i(vdd)
+let iin = i(viin)
+wrdata freq16.txt clk phi1 phi2 rst trip vc idd iin
+
+* run at 160 nA
+alter iref dc=160n
+tran 1n 36u
+let rst = v(xdut.rst)
+let trip = v(xdut.trip)
+let vc = v(xdut.vc)
+let idd = -i(vdd)
+let iin = i(viin)
+wrdata freq160.txt clk phi1 phi2 rst trip vc idd iin
+.endc
+.end

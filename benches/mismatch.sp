@@ -1,0 +1,33 @@
+gt_osc period at 16 nA under mismatch
+.include $ROOT/cells/gt_osc.spice
+.include $ROOT/benches/fixture.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vbench 0 1.8
+
+* control current through the bench sink
+iref vbench ref dc 16n
+xsink iin ref 0 gt_sink
+
+* oscillator and its loads
+xdut vdd 0 iin clk phi1 phi2 gt_osc
+cclk clk 0 20f
+cphi1 phi1 0 20f
+cphi2 phi2 0 20f
+
+* start from a reset ramp
+.ic v(xdut.vc)=0 v(xdut.rst)=0
+
+.save v(clk)
+
+.control
+option method=gear
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 10n 180u
+let clk = v(clk)
+wrdata mismatch.txt clk
+.endc
+.end

@@ -1,0 +1,34 @@
+gt_osc recovery from a lost trip edge
+.include $ROOT/cells/gt_osc.spice
+.include $ROOT/benches/fixture.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vbench 0 1.8
+
+* control current through the bench sink
+iref vbench ref dc 16n
+xsink iin ref 0 gt_sink
+
+* oscillator and its loads
+xdut vdd 0 iin clk phi1 phi2 gt_osc
+cclk clk 0 20f
+cphi1 phi1 0 20f
+cphi2 phi2 0 20f
+
+* start with vc at the supply, trip high and rst low
+.ic v(xdut.vc)={vdd} v(xdut.trip)={vdd} v(xdut.rst)=0 v(clk)=0
+
+.save v(clk) v(vdd)
+
+.control
+option method=gear
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 10n 300u
+let clk = v(clk)
+let supply = v(vdd)
+wrdata recover16.txt clk supply
+.endc
+.end

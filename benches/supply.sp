@@ -1,0 +1,46 @@
+gt_osc frequency across the supply at 16 nA
+.include $ROOT/cells/gt_osc.spice
+.include $ROOT/benches/fixture.spice
+
+* supplies
+vdd vdd 0 1.8
+vbench vbench 0 1.8
+
+* control current through the bench sink
+iref vbench ref dc 16n
+xsink iin ref 0 gt_sink
+
+* oscillator and its loads
+xdut vdd 0 iin clk phi1 phi2 gt_osc
+cclk clk 0 20f
+cphi1 phi1 0 20f
+cphi2 phi2 0 20f
+
+* start from a reset ramp
+.ic v(xdut.vc)=0 v(xdut.rst)=0
+
+.save v(clk)
+
+.control
+option method=gear
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* sweep the supply
+foreach level 1.62 1.80 1.98
+  alter vdd dc=$level
+  tran 10n 220u
+  let clk = v(clk)
+  if $level = 1.62
+    wrdata supply_162.txt clk
+  end
+  if $level = 1.80
+    wrdata supply_180.txt clk
+  end
+  if $level = 1.98
+    wrdata supply_198.txt clk
+  end
+end
+.endc
+.end

@@ -1,0 +1,46 @@
+gt_osc frequency across temperature at 16 nA
+.include $ROOT/cells/gt_osc.spice
+.include $ROOT/benches/fixture.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vbench 0 1.8
+
+* control current through the bench sink
+iref vbench ref dc 16n
+xsink iin ref 0 gt_sink
+
+* oscillator and its loads
+xdut vdd 0 iin clk phi1 phi2 gt_osc
+cclk clk 0 20f
+cphi1 phi1 0 20f
+cphi2 phi2 0 20f
+
+* start from a reset ramp
+.ic v(xdut.vc)=0 v(xdut.rst)=0
+
+.save v(clk)
+
+.control
+option method=gear
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* sweep the temperature
+foreach degrees 0 27 70
+  set temp = $degrees
+  tran 10n 220u
+  let clk = v(clk)
+  if $degrees = 0
+    wrdata temp_0.txt clk
+  end
+  if $degrees = 27
+    wrdata temp_27.txt clk
+  end
+  if $degrees = 70
+    wrdata temp_70.txt clk
+  end
+end
+.endc
+.end

@@ -1,0 +1,297 @@
+# Bench post-processing tests
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cases import signals
+from gtosc import post
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.8
+T16 = 1 / 30e3
+T160 = 4e-6
+
+
+def run(bench, folder, vdd="1.8", **environment):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
+    for key, value in environment.items():
+        if value is None:
+            env.pop(key, None)
+        else:
+            env[key] = value
+    return subprocess.run(
+        [sys.executable, "-m", "gtosc.post", bench], cwd=ROOT, env=env, capture_output=True, text=True, timeout=60
+    )
+
+
+@pytest.fixture
+def call(monkeypatch, capsys):
+    """Run post in this process, for the many garbled-input cases."""
+
+    def call(bench, folder, vdd="1.8"):
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+        returncode = post.main([bench])
+        captured = capsys.readouterr()
+        return subprocess.CompletedProcess([bench], returncode, captured.out, captured.err)
+
+    return call
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    found = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name] = float(value)
+    return found
+
+
+def fails(result, *reasons):
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    for reason in reasons:
+        assert reason in result.stderr
+
+
+def write_freq(folder, low=None, high=None):
+    signals.write(folder / "freq16.txt", signals.oscillator([T16] * 7, VDD, **(low or {})))
+    signals.write(folder / "freq160.txt", signals.oscillator([T160] * 7, VDD, iin=160e-9, **(high or {})))
+
+
+# freq bench
+
+
+def test_freq_known_answers(tmp_path):
+    resets = [0.05, 0.05, 0.05, 0.011, 0.013, 0.017, 0.019, 0.05]
+    write_freq(tmp_path, {"extra": 2e-9, "spike": 50e-15}, {"vc_reset": resets, "gaps": (25e-9, 15e-9)})
+    result = run("freq", tmp_path)
+    assert "reading freq16.txt" in result.stdout
+    found = figures(result)
+    assert found["f16_khz"] == pytest.approx(30.0, rel=1e-6)
+    assert found["f160_khz"] == pytest.approx(250.0, rel=1e-6)
+    assert found["ratio"] == pytest.approx(250.0 / 30.0, rel=1e-6)
+    assert found["idd16_na"] == pytest.approx(32 + 2 + 1e9 * 50e-15 / T16, rel=1e-6)
+    assert found["extra_charge_pct"] == pytest.approx(100 * (2e-9 * T16 + 50e-15) / (16e-9 * (T16 - 0.45e-6)), rel=1e-5)
+    assert found["good_periods"] == 8
+    assert found["vc_reset_mv"] == pytest.approx(15.0, rel=1e-6)
+    assert found["gap_ns"] == pytest.approx(15.0, abs=0.01)
+
+
+@pytest.mark.parametrize("gap16, gap160, smaller", [(12e-9, 20e-9, 12.0), (20e-9, 9e-9, 9.0)])
+def test_freq_gap_takes_smaller_run(tmp_path, gap16, gap160, smaller):
+    write_freq(tmp_path, {"gaps": (gap16, 30e-9)}, {"gaps": (30e-9, gap160)})
+    assert figures(run("freq", tmp_path))["gap_ns"] == pytest.approx(smaller, abs=0.01)
+
+
+@pytest.mark.parametrize("low, high, count", [({"gap_at": {5: -3e-9}}, {}, 7), ({}, {"clk_high": {4: 0.8}, "weak_phase": {6: 0.7}}, 6)])
+def test_freq_counts_good_periods_of_both_runs(tmp_path, low, high, count):
+    write_freq(tmp_path, low, high)
+    assert figures(run("freq", tmp_path))["good_periods"] == count
+
+
+def test_freq_rejects_missing_file(tmp_path):
+    write_freq(tmp_path)
+    (tmp_path / "freq160.txt").unlink()
+    fails(run("freq", tmp_path), "freq160.txt", "file not found")
+
+
+def test_freq_rejects_missing_column(tmp_path, call):
+    write_freq(tmp_path)
+    columns = signals.oscillator([T16] * 7, VDD)
+    del columns["trip"]
+    signals.write(tmp_path / "freq16.txt", columns)
+    fails(call("freq", tmp_path), "freq16.txt", "missing column trip")
+
+
+def test_freq_rejects_nan(tmp_path, call):
+    write_freq(tmp_path)
+    columns = signals.oscillator([T160] * 7, VDD, iin=160e-9)
+    columns["vc"][100] = np.nan
+    signals.write(tmp_path / "freq160.txt", columns)
+    fails(call("freq", tmp_path), "freq160.txt", "vc = nan")
+
+
+def test_freq_rejects_truncated_run(tmp_path, call):
+    write_freq(tmp_path)
+    signals.write(tmp_path / "freq160.txt", signals.oscillator([T160] * 4, VDD, iin=160e-9))
+    fails(call("freq", tmp_path), "freq160.txt", "rising edges")
+
+
+# Supply, temperature and mismatch benches
+
+
+def test_supply_uses_each_file_supply(tmp_path):
+    for label, level, frequency in (("162", 1.62, 29.5e3), ("180", 1.80, 30.0e3), ("198", 1.98, 30.3e3)):
+        signals.write(tmp_path / f"supply_{label}.txt", signals.clock(signals.edges_from(1e-6, [1 / frequency] * 5), level))
+
+    # Give SIGNOFF_VDD a level that the 1.62 V clk never reaches
+    found = figures(run("supply", tmp_path, vdd="3.3"))
+    assert found["f162_khz"] == pytest.approx(29.5, rel=1e-6)
+    assert found["f180_khz"] == pytest.approx(30.0, rel=1e-6)
+    assert found["f198_khz"] == pytest.approx(30.3, rel=1e-6)
+    assert found["shift_pct"] == pytest.approx(100 * 0.8 / 30.0, rel=1e-5)
+
+
+def test_temp_drift_over_smallest(tmp_path):
+    for label, frequency in (("0", 31e3), ("27", 33e3), ("70", 27e3)):
+        signals.write(tmp_path / f"temp_{label}.txt", signals.clock(signals.edges_from(1e-6, [1 / frequency] * 5)))
+    found = figures(run("temp", tmp_path))
+    assert [found["f0_khz"], found["f27_khz"], found["f70_khz"]] == pytest.approx([31.0, 33.0, 27.0], rel=1e-6)
+    assert found["drift_pct"] == pytest.approx(100 * 6 / 27, rel=1e-5)
+
+
+def test_temp_rejects_missing_file(tmp_path, call):
+    signals.write(tmp_path / "temp_0.txt", signals.clock(signals.edges_from(1e-6, [T16] * 5)))
+    fails(call("temp", tmp_path), "temp_27.txt", "file not found")
+
+
+def test_mismatch_period_of_last_two(tmp_path):
+    spans = [30e-6, 31e-6, 32e-6, 33e-6, 34e-6]
+    signals.write(tmp_path / "mismatch.txt", signals.clock(signals.edges_from(1e-6, spans)))
+    assert figures(run("mismatch", tmp_path))["period_us"] == pytest.approx(33.5, rel=1e-6)
+
+
+def test_mismatch_needs_two_periods(tmp_path, call):
+    signals.write(tmp_path / "mismatch.txt", signals.clock(signals.edges_from(1e-6, [33e-6])))
+    fails(call("mismatch", tmp_path), "mismatch.txt", "1 whole periods and 2 are needed")
+
+
+# Start-up bench
+
+
+def expected_start(spans, index):
+    edges = signals.edges_from(5e-6, spans)
+    return (edges[index] - 2.1e-6) / spans[-1]
+
+
+SLOW_START_16 = ([60e-6, 45e-6, 38e-6] + [T16] * 4, 3)
+QUICK_START_16 = ([40e-6] + [T16] * 4, 1)
+SLOW_START_160 = ([8e-6, 6e-6, 4.5e-6] + [4e-6] * 4, 3)
+QUICK_START_160 = ([4e-6] * 6, 0)
+
+
+@pytest.mark.parametrize("low, high", [(QUICK_START_16, SLOW_START_160), (SLOW_START_16, QUICK_START_160)])
+def test_startup_takes_worse_run(tmp_path, low, high):
+    signals.write(tmp_path / "startup16.txt", signals.startup(low[0]))
+    signals.write(tmp_path / "startup160.txt", signals.startup(high[0]))
+    signals.write(tmp_path / "startlate16.txt", signals.startup(SLOW_START_16[0]))
+    found = figures(run("startup", tmp_path))
+    assert found["start_late_periods"] == pytest.approx(expected_start(*SLOW_START_16), rel=1e-6)
+    start16, start160 = expected_start(*low), expected_start(*high)
+    assert start16 != pytest.approx(start160, rel=0.1)
+    assert found["start16_periods"] == pytest.approx(start16, rel=1e-6)
+    assert found["start160_periods"] == pytest.approx(start160, rel=1e-6)
+    assert found["start_periods"] == pytest.approx(max(start16, start160), rel=1e-6)
+
+
+def test_startup_needs_late_current_run(tmp_path, call):
+    signals.write(tmp_path / "startup16.txt", signals.startup(QUICK_START_16[0]))
+    signals.write(tmp_path / "startup160.txt", signals.startup(QUICK_START_160[0]))
+    fails(call("startup", tmp_path), "startlate16.txt")
+
+
+@pytest.mark.parametrize("start", [SLOW_START_16, QUICK_START_16])
+def test_recover_counts_from_start(tmp_path, start):
+    signals.write(tmp_path / "recover16.txt", signals.startup(start[0]))
+    found = figures(run("recover", tmp_path))
+    assert found["recover_periods"] == pytest.approx(expected_start(*start), rel=1e-6)
+
+
+def test_recover_rejects_missing_file(tmp_path, call):
+    fails(call("recover", tmp_path), "recover16.txt")
+
+
+def test_startup_rejects_missing_supply_column(tmp_path, call):
+    signals.write(tmp_path / "startup16.txt", signals.startup(QUICK_START_16[0]))
+    signals.write(tmp_path / "startup160.txt", signals.clock(signals.edges_from(5e-6, QUICK_START_160[0])))
+    fails(call("startup", tmp_path), "startup160.txt", "missing column supply")
+
+
+# Step bench
+
+T_UP = 100e-6
+T_DOWN = 142e-6
+BEFORE = list(signals.edges_from(1e-6, [32e-6] * 3))
+SLOW_UP = (list(signals.edges_from(110e-6, [6e-6, 4.3e-6] + [4e-6] * 5)), 120.3e-6, 4e-6)
+QUICK_UP = (list(signals.edges_from(104e-6, [4e-6] * 8)), 104e-6, 4e-6)
+QUICK_DOWN = (list(signals.edges_from(160e-6, [30e-6] + [33e-6] * 4)), 190e-6, 33e-6)
+SLOW_DOWN = (list(signals.edges_from(160e-6, [15e-6, 25e-6] + [33e-6] * 4)), 200e-6, 33e-6)
+
+
+def write_step(folder, up, down, low=16e-9, high=160e-9, times=f"t_up = {T_UP:e}\nt_down = {T_DOWN:e}\n"):
+    edges = np.array(BEFORE + up[0] + down[0])
+    signals.write(folder / "step.txt", signals.step(edges, T_UP, T_DOWN, VDD, low, high))
+    (folder / "step_times.txt").write_text(times)
+
+
+@pytest.mark.parametrize("up, down", [(SLOW_UP, QUICK_DOWN), (QUICK_UP, SLOW_DOWN)])
+def test_step_takes_worse_direction(tmp_path, up, down):
+    write_step(tmp_path, up, down)
+    found = figures(run("step", tmp_path))
+    settle_up = (up[1] - T_UP) / up[2]
+    settle_down = (down[1] - T_DOWN) / down[2]
+    assert settle_up != pytest.approx(settle_down, rel=0.1)
+    assert found["settle_up_periods"] == pytest.approx(settle_up, rel=1e-6)
+    assert found["settle_down_periods"] == pytest.approx(settle_down, rel=1e-6)
+    assert found["settle_periods"] == pytest.approx(max(settle_up, settle_down), rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "times, reason",
+    [
+        (None, "file not found"),
+        (f"t_up = {T_UP:e}\n", "t_down is missing"),
+        (f"t_up = {T_UP:e}\nt_down = soon\n", "line 2 holds no number"),
+        (f"t_up = {T_DOWN:e}\nt_down = {T_UP:e}\n", "t_up is not before t_down"),
+        (f"t_up = {T_UP:e}\nt_down = 1.0\n", "do not lie inside the run"),
+        (f"t_step = {T_UP:e}\n", "line 1 is not"),
+    ],
+)
+def test_step_rejects_bad_step_times(tmp_path, call, times, reason):
+    write_step(tmp_path, SLOW_UP, QUICK_DOWN)
+    if times is None:
+        (tmp_path / "step_times.txt").unlink()
+    else:
+        (tmp_path / "step_times.txt").write_text(times)
+    fails(call("step", tmp_path), "step_times.txt" if "inside" not in reason else "step.txt", reason)
+
+
+def test_step_rejects_current_stepping_the_wrong_way(tmp_path, call):
+    write_step(tmp_path, SLOW_UP, QUICK_DOWN, low=160e-9, high=16e-9)
+    fails(call("step", tmp_path), "iin is not higher")
+
+
+# Command line and environment
+
+
+def test_rejects_unset_signoff_dir(tmp_path):
+    write_freq(tmp_path)
+    fails(run("freq", tmp_path, SIGNOFF_DIR=None), "SIGNOFF_DIR is not set")
+
+
+def test_rejects_missing_signoff_dir(tmp_path):
+    fails(run("freq", tmp_path / "absent"), "SIGNOFF_DIR", "is not a folder")
+
+
+def test_rejects_unset_signoff_vdd(tmp_path):
+    write_freq(tmp_path)
+    fails(run("freq", tmp_path, SIGNOFF_VDD=None), "SIGNOFF_VDD is not set")
+
+
+@pytest.mark.parametrize("vdd, reason", [("high", "is not a number"), ("-1.8", "not a positive"), ("nan", "not a positive")])
+def test_rejects_bad_signoff_vdd(tmp_path, call, vdd, reason):
+    write_freq(tmp_path)
+    fails(call("freq", tmp_path, vdd), reason)
+
+
+def test_rejects_unknown_bench(tmp_path):
+    result = run("nobench", tmp_path)
+    assert result.returncode == 2
+    assert "usage" in result.stderr
