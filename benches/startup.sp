@@ -6,8 +6,9 @@ gt_osc start-up from a 10 us supply ramp
 vdd vdd 0 pwl(0 0 1u 0 11u {vdd})
 vbench vbench 0 1.8
 
-* control current through the bench sink
-iref vbench ref dc 16n
+* control current through the bench sink, from the start or arriving late
+.param control=16n late=0 arrival=30u
+iref vbench ref pwl(0 {control*(1-late)} {arrival} {control*(1-late)} {arrival+1u} {control})
 xsink iin ref 0 gt_sink
 
 * oscillator and its loads
@@ -16,8 +17,8 @@ cclk clk 0 20f
 cphi1 phi1 0 20f
 cphi2 phi2 0 20f
 
-* current enable, which marks the late arrival of the control current
-ven enable 0 dc 0
+* marker of the late arrival
+ven enable 0 pwl(0 0 {arrival} 0 {arrival+1u} {late*vdd})
 
 .save v(clk) v(vdd) v(enable)
 
@@ -28,22 +29,26 @@ set wr_vecnames
 option numdgt=9
 
 * ramp at 16 nA
-tran 10n 300u
+* Cap the step at 2 ns. A 10 ns step can take trip, rst and the toggle's feedback in one
+* step, and the toggle then resolves to the wrong state.
+tran 10n 300u 0 2n
 let clk = v(clk)
 let supply = v(vdd)
 wrdata startup16.txt clk supply
 
 * ramp at 160 nA
-alter iref dc=160n
+alterparam control=160n
+reset
 tran 1n 40u
 let clk = v(clk)
 let supply = v(vdd)
 wrdata startup160.txt clk supply
 
 * current arriving 30 us after the supply
-alter iref pwl = [ 0 0 30u 0 31u 16n ]
-alter ven pwl = [ 0 0 30u 0 31u {vdd} ]
-tran 10n 330u
+alterparam control=16n
+alterparam late=1
+reset
+tran 10n 330u 0 2n
 let clk = v(clk)
 let supply = v(enable)
 wrdata startlate16.txt clk supply

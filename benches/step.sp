@@ -27,7 +27,9 @@ option method=gear
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 10n 400u
+* Cap the step at 2 ns. A 10 ns step can take trip, rst and the toggle's feedback in one
+* step, and the toggle then resolves to the wrong state.
+tran 10n 400u 0 2n
 let clk = v(clk)
 let iin = i(viin)
 wrdata step.txt clk iin
