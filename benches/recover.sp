@@ -19,7 +19,10 @@ cphi2 phi2 0 20f
 * start with vc at the supply, trip high and rst low
 .ic v(xdut.vc)={vdd} v(xdut.trip)={vdd} v(xdut.rst)=0 v(clk)=0
 
-.save v(clk) v(vdd)
+* marker of the start, counted from as a supply ramp would be
+vstart start 0 pwl(0 0 10n {vdd})
+
+.save v(clk) v(start)
 
 .control
 option method=gear
@@ -30,7 +33,7 @@ option numdgt=9
 * step, and the toggle then resolves to the wrong state.
 tran 10n 300u 0 2n
 let clk = v(clk)
-let supply = v(vdd)
+let supply = v(start)
 wrdata recover16.txt clk supply
 .endc
 .end

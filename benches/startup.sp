@@ -6,19 +6,20 @@ gt_osc start-up from a 10 us supply ramp
 vdd vdd 0 pwl(0 0 1u 0 11u {vdd})
 vbench vbench 0 1.8
 
-* control current through the bench sink, from the start or arriving late
+* control current through the bench sink and its enable switch
+* The sink is biased from the start and only its output is switched, because its own 1600 um2 gate
+* would take hundreds of microseconds to charge at 16 nA.
 .param control=16n late=0 arrival=30u
-iref vbench ref pwl(0 {control*(1-late)} {arrival} {control*(1-late)} {arrival+1u} {control})
-xsink iin ref 0 gt_sink
+iref vbench ref dc {control}
+xsink sink ref 0 gt_sink
+xenable iin enable sink 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+venable enable 0 pwl(0 {1.8*(1-late)} {arrival} {1.8*(1-late)} {arrival+1u} 1.8)
 
 * oscillator and its loads
 xdut vdd 0 iin clk phi1 phi2 gt_osc
 cclk clk 0 20f
 cphi1 phi1 0 20f
 cphi2 phi2 0 20f
-
-* marker of the late arrival
-ven enable 0 pwl(0 0 {arrival} 0 {arrival+1u} {late*vdd})
 
 .save v(clk) v(vdd) v(enable)
 
