@@ -5,6 +5,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 CORNER ?= tt
+VDD ?= 1.8
 
 .PHONY: setup demo test pytest signoff sizing plots clean
 
@@ -15,7 +16,7 @@ setup:
 # Run the oscillator at one corner, print its figures and plot its waveforms
 demo: setup
 	signoff sim signoff/gt_osc.toml freq --corner $(CORNER)
-	$(PYTHON) -m gtosc.plot build/signoff/gt_osc.sim.freq/spec/freq/$(CORNER) build/gt_osc_$(CORNER).png
+	$(PYTHON) -m gtosc.plot build/signoff/gt_osc.sim.freq/spec/freq/$(CORNER) $(VDD) build/gt_osc_$(CORNER).png
 
 # Run the unit tests and every signoff configuration
 test: pytest signoff
@@ -24,7 +25,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@status=0; for config in $(RUNS); do \
+	@mkdir -p build; status=0; for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
 	  cat build/signoff-$$(basename $$config .toml).log; \
@@ -39,7 +40,7 @@ sizing:
 
 # Redraw the committed plots from the last freq run at tt
 plots:
-	$(PYTHON) -m gtosc.plot build/signoff/gt_osc.sim.freq/spec/freq/tt doc/waveforms.png
+	$(PYTHON) -m gtosc.plot build/signoff/gt_osc.sim.freq/spec/freq/tt 1.8 doc/waveforms.png
 
 clean:
 	rm -rf build

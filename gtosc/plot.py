@@ -1,0 +1,90 @@
+# Waveform plot of a freq run
+
+import os
+import sys
+from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("MPLBACKEND", "Agg")
+
+import numpy as np  # noqa: E402
+
+from gtosc import MeasureError, measure, wave  # noqa: E402
+
+TRACES = (("vc", "vc"), ("trip", "trip"), ("rst", "rst"), ("clk", "clk"), ("phi1", "phi1"), ("phi2", "phi2"))
+
+
+def _window(waves, vdd, periods):
+    # Take the last whole periods of the run
+    edges = measure.crossings(waves["time"], waves["clk"], vdd / 2, "rise")
+    if edges.size < periods + 1:
+        raise MeasureError(f"clk has {max(edges.size - 1, 0)} whole periods and {periods} are needed")
+    start, end = edges[-periods - 1], edges[-1]
+    span = end - start
+    keep = (waves["time"] >= start - 0.05 * span) & (waves["time"] <= end + 0.05 * span)
+    return {name: values[keep] for name, values in waves.items()}
+
+
+def figure(folder, vdd, output, periods=2):
+    """Plot the last `periods` periods at 16 and 160 nA and return the figures printed beside them."""
+    import matplotlib.pyplot as plt
+
+    folder = Path(folder)
+    columns = [name for name, _ in TRACES] + ["idd"]
+    runs = {}
+    for current in (16, 160):
+        name = f"freq{current}.txt"
+        print(f"reading {name}", flush=True)
+        runs[current] = wave.read(folder / name, columns)
+
+    # Measure what the plot is labelled with
+    f16 = measure.frequency_khz(runs[16]["time"], runs[16]["clk"], vdd, 4)
+    f160 = measure.frequency_khz(runs[160]["time"], runs[160]["clk"], vdd, 4)
+    t0, t1 = measure.window(runs[16]["time"], runs[16]["clk"], vdd, 4)
+    idd16 = measure.average_current_na(runs[16]["time"], runs[16]["idd"], t0, t1)
+
+    # Draw one column a current
+    fig, axes = plt.subplots(len(TRACES), 2, sharex="col", figsize=(8, 6.5), dpi=80)
+    for column, current in enumerate((16, 160)):
+        shown = _window(runs[current], vdd, periods)
+        scale = 1e6
+        for row, (name, label) in enumerate(TRACES):
+            axis = axes[row, column]
+            axis.plot((shown["time"] - shown["time"][0]) * scale, shown[name], linewidth=0.8)
+            axis.set_ylabel(f"{label} (V)", fontsize=8)
+            axis.tick_params(labelsize=7)
+            axis.grid(alpha=0.3)
+        axes[-1, column].set_xlabel("time (us)", fontsize=8)
+    axes[0, 0].set_title(f"16 nA: {f16:.2f} kHz, {idd16:.1f} nA from vdd", fontsize=9)
+    axes[0, 1].set_title(f"160 nA: {f160:.1f} kHz", fontsize=9)
+    fig.suptitle(f"gt_osc schematic, {folder.name}", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(output)
+    plt.close(fig)
+    return f16, f160, idd16
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print("usage: python3 -m gtosc.plot RUN_FOLDER VDD OUTPUT.png", file=sys.stderr)
+        return 2
+    folder, text, output = argv
+    try:
+        vdd = float(text)
+        f16, f160, idd16 = figure(folder, vdd, output)
+    except ValueError:
+        print(f"gtosc.plot: VDD {text!r} is not a number", file=sys.stderr)
+        return 1
+    except MeasureError as error:
+        print(f"gtosc.plot: {error}", file=sys.stderr)
+        return 1
+    print(f"f16_khz = {f16:.3f}")
+    print(f"f160_khz = {f160:.3f}")
+    print(f"idd16_na = {idd16:.2f}")
+    print(f"wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
