@@ -31,7 +31,7 @@ option numdgt=9
 * run at 16 nA
 * Cap the step at 2 ns. A 10 ns step can take trip, rst and the toggle's feedback in one
 * step, and the toggle then resolves to the wrong state.
-tran 10n 220u 0 2n
+tran 10n 320u 0 2n
 let rst = v(xdut.rst)
 let trip = v(xdut.trip)
 let vc = v(xdut.vc)

@@ -32,7 +32,7 @@ foreach degrees 0 27 70
   set temp = $degrees
   * Cap the step at 2 ns. A 10 ns step can take trip, rst and the toggle's feedback in one
   * step, and the toggle then resolves to the wrong state.
-  tran 10n 220u 0 2n
+  tran 10n 260u 0 2n
   let clk = v(clk)
   if $degrees = 0
     wrdata temp_0.txt clk
