@@ -8,12 +8,14 @@ vbench vbench 0 1.8
 
 * control current through the bench sink and its enable switch
 * The sink is biased from the start and only its output is switched, because its own 1600 um2 gate
-* would take hundreds of microseconds to charge at 16 nA.
+* would take hundreds of microseconds to charge at 16 nA. The switch ramps with the supply, or over
+* 1 us at the late arrival, so the operating point starts from a dead IP.
 .param control=16n late=0 arrival=30u
+.param enable_start={1u + late*(arrival - 1u)} enable_rise={10u - late*9u}
 iref vbench ref dc {control}
 xsink sink ref 0 gt_sink
 xenable iin enable sink 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-venable enable 0 pwl(0 {1.8*(1-late)} {arrival} {1.8*(1-late)} {arrival+1u} 1.8)
+venable enable 0 pwl(0 0 {enable_start} 0 {enable_start + enable_rise} 1.8)
 
 * oscillator and its loads
 xdut vdd 0 iin clk phi1 phi2 gt_osc

@@ -13,7 +13,7 @@ XMN4 s x nm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 p
 XMN5 nm x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP3 pm s vss vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * weak feedback: it alone carries the crowbar while x falls toward the lower threshold
-XMN3 nm s vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMN3 nm s vdd vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * weak feedback: it alone carries the crowbar while x rises toward the upper threshold
 
 * output buffer
