@@ -1,0 +1,95 @@
+# garnet-tick: gt_osc
+
+gt_osc is a nanowatt relaxation oscillator for an always-on sensor chip on SKY130 (sky130A, 1.8 V
+devices). A PMOS copy of the chip's control current charges a 0.97 pF MIM capacitor. The ramp drives
+the gate of an NMOS whose drain meets a second copy of the current, so the comparator draws current
+only while the ramp is near its trip point. Positive feedback snaps the edge, a one-shot starved by a
+third copy empties the capacitor, and a toggle turns the pulse train into two non-overlapping phases.
+At 16 nA of control current it runs near 30 kHz and draws about 61 nA from vdd in all, and its
+frequency follows the control current from 16 to 160 nA.
+
+## Block diagram
+
+```
+ iin (I, sunk by the chip)
+  |
+ [gt_mirror] --ichg = I ----------------------> vc --+--> [gt_ramp] 0.97 pF MIM, reset NMOS
+  |   |                                              |          ^
+  |   +--icmp = 0.43 I --> x --+                     |          | rst
+  |                            v                     v          |
+  |                      [gt_comparator] NMOS(vc) against icmp, Schmitt feedback
+  |                                                  | trip     |
+  +--ios = 0.45 I ----------------------------> [gt_oneshot] t_os = Q / I --rst--+--> clk
+                                                                                  |
+                                                           [gt_phases] toggle, non-overlap --> phi1, phi2
+```
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
+| iin | input | control current sunk by the chip, 16 nA nominal, 16 to 160 nA. iin sits 0.53 V or more above vss at 160 nA, slow_cold |
+| clk | output | one rising edge per period, high for the reset pulse, full swing |
+| phi1, phi2 | outputs | two non-overlapping phases at f/2, low together for the whole reset pulse |
+
+Every output is specified with a 20 fF load.
+
+## Results
+
+Every figure below comes from the schematic with estimated wire loads, simulated by
+`signoff sim signoff/gt_osc.toml BENCH --corner CORNER` on the bench named in the table. The corners
+are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C,
+passives low). The core is not drawn yet, so no figure is from an extracted layout.
+
+| figure | bench | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| frequency at 16 nA (kHz) | freq | 20 to 50 | 30.27 | 24.97 | 37.95 |
+| frequency at 160 nA (kHz) | freq | | 240.8 | 206.8 | 287.5 |
+| ratio f(160 nA) / f(16 nA) | freq | 7.0 to 10.0 | 7.95 | 8.28 | 7.57 |
+| supply current at 16 nA (nA) | freq | 100 at tt | 61.2 | 59.0 | 129.2 |
+| good periods of 8 | freq | 8 | 8 | 8 | 8 |
+| smallest phase gap (ns) | freq | 5 | 181 | 177 | 177 |
+| vc at the end of rst, 160 nA (mV) | freq | | -3.7 | -1.8 | -5.1 |
+| charge beyond the two mirror branches (% of C times the swing) | freq | 50, stretch | 184 | 173 | 618 |
+| supply shift 1.62 to 1.98 V at 27 C (%) | supply | 3 | 0.36 | 0.46 | 0.44 |
+| drift 0 to 70 C (%) | temp | 30 | 14.0 | 14.5 | 13.6 |
+| start-up after a 10 us ramp, worse of 16 and 160 nA (periods) | startup | 5 | 3.12 | 3.70 | 3.15 |
+| start after a late 16 nA current (periods) | startup | 5 | 3.13 | 3.03 | 3.16 |
+| restart with vc at vdd, trip high, rst low (periods) | recover | 5 | 0.00 | 0.00 | 0.00 |
+| settling after a 16 to 160 nA step and back (periods) | step | | 3.21 | | 3.44 |
+| period sigma over mean, 30 seeds at 16 nA | mismatch | 3 % | 1.05 % | | |
+
+The charge beyond the two mirror branches misses its stretch row at every corner. Most of it is
+crowbar current in the comparator's Schmitt trigger while x moves slowly, and it grows with the
+supply at fast_hot. The open items are listed in `signoff/pending`.
+
+## Using it
+
+You need the signoff tool on PATH, with ngspice and the sky130A PDK under `$PDK_ROOT`. signoff
+is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means
+that everything that failed stands in `signoff/pending`.
+
+To simulate the oscillator at the typical corner, print its frequency and supply current and write
+`build/gt_osc_tt.png` with its waveforms:
+
+    make demo
+
+To run the unit tests and every signoff configuration, which is what CI runs:
+
+    make test
+
+Both commands install the Python package (`gtosc`, with numpy, pytest and matplotlib) first.
+`make demo CORNER=fast_hot VDD=1.98` runs another corner.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block, and gt_osc.spice, which only wires them |
+| benches/ | ngspice decks of the whole oscillator, the bench's current sink, and block benches in blocks/ |
+| gtosc/ | waveform reading and measurement code called by the benches' post scripts, and the plot |
+| sizing/ | scripts that sweep the PDK's devices for gm/ID, current density and delay |
+| signoff/ | the locked limits, the configuration and the pending list |
+| tests/ | pytest cases with signals written by the tests, and the planted faults |
+| doc/ | datasheet, design review table and notes on each design failure |
