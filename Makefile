@@ -16,7 +16,7 @@ setup:
 # Run the oscillator at one corner, print its figures and plot its waveforms
 demo: setup
 	signoff sim signoff/gt_osc.toml freq --corner $(CORNER)
-	$(PYTHON) -m gtosc.plot build/signoff/gt_osc.sim.freq/spec/freq/$(CORNER) $(VDD) build/gt_osc_$(CORNER).png
+	$(PYTHON) -m gtosc.plot waves build/signoff/gt_osc.sim.freq/spec/freq/$(CORNER) $(VDD) build/gt_osc_$(CORNER).png
 
 # Run the unit tests and every signoff configuration
 test: pytest signoff
@@ -38,9 +38,14 @@ signoff:
 sizing:
 	$(PYTHON) sizing/gmid.py
 
-# Redraw the committed plots from the last freq run at tt
-plots:
-	$(PYTHON) -m gtosc.plot build/signoff/gt_osc.sim.freq/spec/freq/tt 1.8 doc/waveforms.png
+# Redraw the committed plots from fresh schematic runs
+plots: setup
+	signoff sim signoff/gt_osc.toml freq --corner tt
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim signoff/gt_osc.toml curve --corner $$corner --out build/signoff/gt_osc.sim.curve_$$corner || exit 1; \
+	done
+	$(PYTHON) -m gtosc.plot waves build/signoff/gt_osc.sim.freq/spec/freq/tt 1.8 doc/waveforms.png
+	$(PYTHON) -m gtosc.plot curve $(foreach corner,tt slow_cold fast_hot,build/signoff/gt_osc.sim.curve_$(corner)/spec/curve/$(corner)) doc/curve.png
 
 clean:
 	rm -rf build

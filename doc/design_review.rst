@@ -55,7 +55,9 @@ First round
      - The gate node is held near 2.3 pF (AC run of the mirror alone at tt)
        with only the input and charging devices at the matched size. The
        startup bench runs 16 and 160 nA and prints the worse; the step bench
-       records settling.
+       records settling. During the ramp the gate node rises with vdd and
+       only I pulls it down, so the first good period starts 3.1 to 3.8
+       periods after the ramp begins (schematic, all three corners).
      - Row startup; ``step.settle_periods``.
    * - R5
      - The old tt target with the old process spread gave 48 to 51 kHz at

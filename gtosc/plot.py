@@ -64,24 +64,66 @@ def figure(folder, vdd, output, periods=2):
     return f16, f160, idd16
 
 
+def curve(folders, vdd, output):
+    """Plot frequency against control current for each curve run folder and return the frequencies."""
+    import matplotlib.pyplot as plt
+
+    fig, axis = plt.subplots(figsize=(5, 3.6), dpi=80)
+    found = {}
+    for folder in map(Path, folders):
+        currents, frequencies = [], []
+        for label in CURRENTS:
+            name = f"curve_{label}.txt"
+            print(f"reading {folder.name}/{name}", flush=True)
+            waves = wave.read(folder / name, ["clk"])
+            currents.append(float(label))
+            frequencies.append(measure.frequency_khz(waves["time"], waves["clk"], vdd[folder.name], 4))
+        found[folder.name] = frequencies
+        axis.loglog(currents, frequencies, marker="o", markersize=3, linewidth=1, label=folder.name)
+
+    # Mark the specified range at 16 nA
+    axis.plot([16, 16], [20, 50], color="grey", linewidth=3, alpha=0.4)
+    axis.set_xlabel("control current (nA)", fontsize=9)
+    axis.set_ylabel("frequency (kHz)", fontsize=9)
+    axis.set_title("gt_osc schematic, frequency against control current", fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(output)
+    plt.close(fig)
+    return found
+
+
+CURRENTS = ("16", "25", "40", "63", "100", "160")
+CORNER_VDD = {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3:
-        print("usage: python3 -m gtosc.plot RUN_FOLDER VDD OUTPUT.png", file=sys.stderr)
+    if len(argv) < 3 or argv[0] not in ("waves", "curve") or (argv[0] == "waves" and len(argv) != 4):
+        print("usage: python3 -m gtosc.plot waves RUN_FOLDER VDD OUTPUT.png", file=sys.stderr)
+        print("       python3 -m gtosc.plot curve RUN_FOLDER... OUTPUT.png", file=sys.stderr)
         return 2
-    folder, text, output = argv
     try:
-        vdd = float(text)
-        f16, f160, idd16 = figure(folder, vdd, output)
-    except ValueError:
-        print(f"gtosc.plot: VDD {text!r} is not a number", file=sys.stderr)
-        return 1
+        if argv[0] == "waves":
+            folder, text, output = argv[1:]
+            try:
+                vdd = float(text)
+            except ValueError:
+                raise MeasureError(f"VDD {text!r} is not a number") from None
+            f16, f160, idd16 = figure(folder, vdd, output)
+            print(f"f16_khz = {f16:.3f}")
+            print(f"f160_khz = {f160:.3f}")
+            print(f"idd16_na = {idd16:.2f}")
+        else:
+            folders, output = argv[1:-1], argv[-1]
+            unknown = [name for name in (Path(folder).name for folder in folders) if name not in CORNER_VDD]
+            if unknown:
+                raise MeasureError(f"run folder {unknown[0]!r} is not named after a corner")
+            curve(folders, CORNER_VDD, output)
     except MeasureError as error:
         print(f"gtosc.plot: {error}", file=sys.stderr)
         return 1
-    print(f"f16_khz = {f16:.3f}")
-    print(f"f160_khz = {f160:.3f}")
-    print(f"idd16_na = {idd16:.2f}")
     print(f"wrote {output}")
     return 0
 

@@ -16,6 +16,7 @@ COUNT = 4
 FREQ_COLUMNS = ("clk", "phi1", "phi2", "rst", "trip", "vc", "idd", "iin")
 SUPPLY_FILES = {"162": 1.62, "180": 1.80, "198": 1.98}
 TEMPERATURES = ("0", "27", "70")
+CURRENTS = ("16", "25", "40", "63", "100", "160")
 
 
 @contextmanager
@@ -113,6 +114,15 @@ def temp(folder, vdd):
     return figures
 
 
+def curve(folder, vdd):
+    figures = [(f"f{label}_khz", _frequency(folder, f"curve_{label}.txt", vdd)) for label in CURRENTS]
+    frequencies = [value for _, value in figures]
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise MeasureError("the frequency does not rise with every step of the control current")
+    figures.append(("curve_ratio", frequencies[-1] / frequencies[0]))
+    return figures
+
+
 def mismatch(folder, vdd):
     waves = _load(folder, "mismatch.txt", ["clk"])
     with _about("mismatch.txt"):
@@ -206,6 +216,7 @@ BENCHES = {
     "supply": supply,
     "temp": temp,
     "mismatch": mismatch,
+    "curve": curve,
     "startup": startup,
     "recover": recover,
     "step": step,

@@ -152,6 +152,31 @@ def test_temp_rejects_missing_file(tmp_path, call):
     fails(call("temp", tmp_path), "temp_27.txt", "file not found")
 
 
+CURVE = {"16": 30e3, "25": 46e3, "40": 71e3, "63": 108e3, "100": 165e3, "160": 240e3}
+
+
+def test_curve_reads_each_current(tmp_path):
+    for label, frequency in CURVE.items():
+        signals.write(tmp_path / f"curve_{label}.txt", signals.clock(signals.edges_from(1e-6, [1 / frequency] * 5)))
+    found = figures(run("curve", tmp_path))
+    for label, frequency in CURVE.items():
+        assert found[f"f{label}_khz"] == pytest.approx(frequency / 1e3, rel=1e-6)
+    assert found["curve_ratio"] == pytest.approx(8.0, rel=1e-6)
+
+
+def test_curve_rejects_a_falling_step(tmp_path, call):
+    for label, frequency in dict(CURVE, **{"63": 70e3}).items():
+        signals.write(tmp_path / f"curve_{label}.txt", signals.clock(signals.edges_from(1e-6, [1 / frequency] * 5)))
+    fails(call("curve", tmp_path), "does not rise")
+
+
+def test_curve_rejects_missing_file(tmp_path, call):
+    for label, frequency in CURVE.items():
+        if label != "100":
+            signals.write(tmp_path / f"curve_{label}.txt", signals.clock(signals.edges_from(1e-6, [1 / frequency] * 5)))
+    fails(call("curve", tmp_path), "curve_100.txt", "file not found")
+
+
 def test_mismatch_period_of_last_two(tmp_path):
     spans = [30e-6, 31e-6, 32e-6, 33e-6, 34e-6]
     signals.write(tmp_path / "mismatch.txt", signals.clock(signals.edges_from(1e-6, spans)))
