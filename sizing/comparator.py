@@ -1,0 +1,94 @@
+"""Comparator device currents at the three corners."""
+
+import os
+import subprocess
+import sys
+import tempfile
+
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+
+# name, transistors, passives, supply, temperature
+CORNERS = [
+    ("tt", "tt", "nom", "typical", 1.8, 27),
+    ("slow_cold", "ss", "high", "high", 1.62, 0),
+    ("fast_hot", "ff", "low", "low", 1.98, 70),
+]
+
+# kind, width, length
+DEVICES = [
+    ("pfet_01v8_hvt", 0.42, 0.35),
+    ("pfet_01v8_hvt", 0.42, 0.5),
+    ("pfet_01v8_hvt", 0.42, 1.0),
+    ("pfet_01v8_hvt", 0.84, 0.5),
+    ("pfet_01v8", 0.42, 0.5),
+    ("nfet_01v8", 0.42, 0.5),
+]
+
+# gate drive as a fraction of the supply
+DRIVES = [0.0, 0.25, 0.5, 1.0]
+
+HEADER = """device currents at {name}
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include {pdk}/continuous/parameters_fet_{fet}.spice
+.include {pdk}/continuous/parameters_res_{res}.spice
+.include {pdk}/continuous/parameters_cap_{res}.spice
+.include {pdk}/continuous/models_global.spice
+.include {pdk}/continuous/models_fet.spice
+.include {pdk}/corners/{fet}.spice
+.option gmin=1e-15
+.temp {temp}
+vdd vdd 0 {vdd}
+vhalf half 0 {half}
+"""
+
+
+def junction(width):
+    return f"ad={0.29 * width:.4f} as={0.29 * width:.4f} pd={2 * (width + 0.29):.2f} ps={2 * (width + 0.29):.2f}"
+
+
+def deck(corner):
+    name, fet, res, _, vdd, temp = corner
+    text = HEADER.format(name=name, pdk=PDK, fet=fet, res=res, temp=temp, vdd=vdd, half=vdd / 2)
+    probes = []
+    for index, (kind, width, length) in enumerate(DEVICES):
+        for step, drive in enumerate(DRIVES):
+            gate = f"g{index}_{step}"
+            meter = f"vm{index}_{step}"
+            if kind.startswith("n"):
+                text += f"v{gate} {gate} 0 {drive * vdd}\n{meter} half d{index}_{step} 0\n"
+                text += f"X{index}_{step} d{index}_{step} {gate} 0 0 sky130_fd_pr__{kind} w={width} l={length} {junction(width)}\n"
+            else:
+                text += f"v{gate} {gate} 0 {(1 - drive) * vdd}\n{meter} d{index}_{step} half 0\n"
+                text += f"X{index}_{step} d{index}_{step} {gate} vdd vdd sky130_fd_pr__{kind} w={width} l={length} {junction(width)}\n"
+            probes.append(meter)
+    text += ".control\nset num_threads=1\nop\n"
+    text += "".join(f"print i({meter})\n" for meter in probes)
+    return text + ".endc\n.end\n", probes
+
+
+def main():
+    print("drain current at half supply across the channel, gate drive as a fraction of the supply")
+    print(f"{'device':28s}" + "".join(f"{drive:>11.2f}" for drive in DRIVES))
+    with tempfile.TemporaryDirectory() as folder:
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        for corner in CORNERS:
+            print(f"running {corner[0]}", file=sys.stderr)
+            text, probes = deck(corner)
+            path = os.path.join(folder, f"{corner[0]}.sp")
+            with open(path, "w") as handle:
+                handle.write(text)
+            result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, check=True)
+            values = {}
+            for line in result.stdout.splitlines():
+                if line.startswith("i(vm") and "=" in line:
+                    key, value = line.split("=")
+                    values[key.strip()[2:-1]] = abs(float(value))
+            print(corner[0])
+            for index, (kind, width, length) in enumerate(DEVICES):
+                row = "".join(f"{values[f'vm{index}_{step}']:11.2e}" for step in range(len(DRIVES)))
+                print(f"  {kind:16s} {width:4.2f}/{length:<5.2f}{row}")
+
+
+if __name__ == "__main__":
+    main()
