@@ -35,7 +35,7 @@ foreach current 16 25 40 63 100 160
   * Cap the step at 2 ns, as in the other benches, so the toggle resolves every edge.
   tran 10n $&stop 0 2n
   let clk = v(clk)
-  wrdata curve_$current.txt clk
+  wrdata curve_{$current}.txt clk
 end
 .endc
 .end
