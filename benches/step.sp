@@ -17,8 +17,10 @@ cclk clk 0 20f
 cphi1 phi1 0 20f
 cphi2 phi2 0 20f
 
-* start from a reset ramp
-.ic v(xdut.vc)=0 v(xdut.rst)=0
+* start from a trip with vc empty
+* Set trip high, because an operating point with trip free can settle at the balance point of the
+* comparator's latch, where a transient without noise stays.
+.ic v(xdut.vc)=0 v(xdut.trip)={vdd}
 
 .save v(clk) i(viin)
 
