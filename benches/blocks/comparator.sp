@@ -47,6 +47,7 @@ let release16_ns = release16*1e9
 let period16_us = (end16-start16)*1e6
 let q16_fc = -charge16*1e15
 print trip16_mv delay16_ns release16_ns period16_us q16_fc
+set trip16 = $&trip16_mv
 
 * three ramps at 160 nA
 echo "running 160 nA"
@@ -68,6 +69,10 @@ let release160_ns = release160*1e9
 let period160_us = (end160-start160)*1e6
 let q160_fc = -charge160*1e15
 print trip160_mv delay160_ns release160_ns period160_us q160_fc
+
+* trip shift over the decade
+let trip_decade_mv = trip160_mv - $trip16
+print trip_decade_mv
 .endc
 
 .end
