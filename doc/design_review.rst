@@ -46,8 +46,11 @@ First round
      - Risks the ratio row.
      - fast_hot is the design case. The comparator device works in weak
        inversion and delays that do not scale with I are kept short.
-     - Row ratio at fast_hot; a comparator block figure for the trip shift per
-       decade at 70 C in the model bench (pending).
+     - Row ratio at fast_hot, 7.56 on the schematic. The comparator block
+       bench prints ``trip_decade_mv``, 113 mV at tt, 103 mV at slow_cold and
+       127 mV at fast_hot. That is above the 100 mV planned for 70 C, because
+       the comparator device reaches moderate inversion at 160 nA, and the
+       ratio row still holds.
    * - R4
      - A mirror sized for 1 % matching puts 3 to 5 pF on its gate node, which
        settles too slowly during the 10 us supply ramp at 160 nA.
@@ -78,8 +81,10 @@ First round
        hot.
      - Stretch row.
      - Every gate that sees a slow edge is starved or regenerative, and the
-       core uses hvt PMOS and NMOS of L 0.5 um or more.
-     - Stretch row extra_charge, printed at every corner.
+       core uses hvt PMOS and NMOS of L 0.5 um or more. The comparator reads
+       the slow x with a latch whose two stacks are never armed together.
+     - Stretch row extra_charge, printed at every corner: 72 % at tt, 54 % at
+       slow_cold and 104 % at fast_hot on the schematic, pending.
    * - R8
      - t_os and t_cmp each end on a gate threshold that follows vdd, which
        costs 1.2 to 1.6 % of the period across the supply.

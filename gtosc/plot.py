@@ -83,6 +83,14 @@ def curve(folders, vdd, output):
 
     # Mark the specified range at 16 nA
     axis.plot([16, 16], [20, 50], color="grey", linewidth=3, alpha=0.4)
+    from matplotlib.ticker import NullFormatter
+
+    # Label the swept currents in plain numbers
+    axis.set_xticks([float(label) for label in CURRENTS], CURRENTS)
+    axis.set_yticks([20, 30, 50, 100, 200, 300], ["20", "30", "50", "100", "200", "300"])
+    axis.xaxis.set_minor_formatter(NullFormatter())
+    axis.yaxis.set_minor_formatter(NullFormatter())
+    axis.tick_params(labelsize=8)
     axis.set_xlabel("control current (nA)", fontsize=9)
     axis.set_ylabel("frequency (kHz)", fontsize=9)
     axis.set_title("gt_osc schematic, frequency against control current", fontsize=9)

@@ -1,11 +1,10 @@
 # Plot tests
 
+import matplotlib  # noqa: F401  the plot extra must be installed
 import pytest
 
 from cases import signals
 from gtosc import MeasureError, plot
-
-pytest.importorskip("matplotlib")
 
 T16 = 1 / 30e3
 T160 = 4e-6

@@ -3,9 +3,9 @@
 gt_osc is a nanowatt relaxation oscillator for an always-on sensor chip on SKY130 (sky130A, 1.8 V
 devices). A PMOS copy of the chip's control current charges a 0.97 pF MIM capacitor. The ramp drives
 the gate of an NMOS whose drain meets a second copy of the current, so the comparator draws current
-only while the ramp is near its trip point. Positive feedback snaps the edge, a one-shot starved by a
+only while the ramp is near its trip point. A latch with pulses back onto the NMOS drain snaps the edge, a one-shot starved by a
 third copy empties the capacitor, and a toggle turns the pulse train into two non-overlapping phases.
-At 16 nA of control current it runs near 30 kHz and draws about 61 nA from vdd in all, and its
+At 16 nA of control current it runs near 30 kHz and draws about 44 nA from vdd in all, and its
 frequency follows the control current from 16 to 160 nA.
 
 ## Block diagram
@@ -17,7 +17,7 @@ frequency follows the control current from 16 to 160 nA.
   |   |                                              |          ^
   |   +--icmp = 0.43 I --> x --+                     |          | rst
   |                            v                     v          |
-  |                      [gt_comparator] NMOS(vc) against icmp, Schmitt feedback
+  |                      [gt_comparator] NMOS(vc) against icmp, latch with pulses on x
   |                                                  | trip     |
   +--ios = 0.45 I ----------------------------> [gt_oneshot] t_os = Q / I --rst--+--> clk
                                                                                   |
@@ -44,25 +44,26 @@ passives low). The core is not drawn yet, so no figure is from an extracted layo
 
 | figure | bench | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| frequency at 16 nA (kHz) | freq | 20 to 50 | 30.27 | 24.97 | 37.95 |
-| frequency at 160 nA (kHz) | freq | | 240.8 | 206.8 | 287.5 |
-| ratio f(160 nA) / f(16 nA) | freq | 7.0 to 10.0 | 7.95 | 8.28 | 7.57 |
-| supply current at 16 nA (nA) | freq | 100 at tt | 61.2 | 59.0 | 129.2 |
+| frequency at 16 nA (kHz) | freq | 20 to 50 | 30.42 | 25.09 | 38.65 |
+| frequency at 160 nA (kHz) | freq | | 242.5 | 206.5 | 292.4 |
+| ratio f(160 nA) / f(16 nA) | freq | 7.0 to 10.0 | 7.97 | 8.23 | 7.56 |
+| supply current at 16 nA (nA) | freq | 100 at tt | 43.5 | 40.5 | 48.4 |
 | good periods of 8 | freq | 8 | 8 | 8 | 8 |
-| smallest phase gap (ns) | freq | 5 | 181 | 177 | 177 |
-| vc at the end of rst, 160 nA (mV) | freq | | -3.7 | -1.8 | -5.1 |
-| charge beyond the two mirror branches (% of C times the swing) | freq | 50, stretch | 184 | 173 | 618 |
-| supply shift 1.62 to 1.98 V at 27 C (%) | supply | 3 | 0.36 | 0.46 | 0.44 |
-| drift 0 to 70 C (%) | temp | 30 | 14.0 | 14.5 | 13.6 |
-| start-up after a 10 us ramp, worse of 16 and 160 nA (periods) | startup | 5 | 3.12 | 3.70 | 3.15 |
-| start after a late 16 nA current (periods) | startup | 5 | 3.13 | 3.03 | 3.16 |
-| restart with vc at vdd, trip high, rst low (periods) | recover | 5 | 0.00 | 0.00 | 0.00 |
-| settling after a 16 to 160 nA step and back (periods) | step | | 3.21 | | 3.44 |
-| period sigma over mean, 30 seeds at 16 nA | mismatch | 3 % | 1.05 % | | |
+| smallest phase gap (ns) | freq | 5 | 194 | 202 | 181 |
+| vc at the end of rst, 160 nA (mV) | freq | | -3.6 | -1.7 | -4.9 |
+| charge beyond the two mirror branches (% of C times the swing) | freq | 50, stretch | 72 | 54 | 104 |
+| supply shift 1.62 to 1.98 V at 27 C (%) | supply | 3 | 0.52 | 1.07 | 0.56 |
+| drift 0 to 70 C (%) | temp | 30 | 14.6 | 14.9 | 15.3 |
+| start-up after a 10 us ramp, worse of 16 and 160 nA (periods) | startup | 5 | 3.88 | 3.67 | 4.01 |
+| start after a late 16 nA current (periods) | startup | 5 | 3.17 | 3.04 | 3.22 |
+| restart with vc at vdd, trip high, rst low (periods) | recover | 5 | 0.00 | 0.00 | 0.94 |
+| settling after a 16 to 160 nA step and back (periods) | step | | 3.20 | 2.69 | 4.38 |
+| period sigma over mean, 30 seeds at 16 nA (%) | mismatch | 3 | 1.05 | | |
 
-The charge beyond the two mirror branches misses its stretch row at every corner. Most of it is
-crowbar current in the comparator's Schmitt trigger while x moves slowly, and it grows with the
-supply at fast_hot. The open items are listed in `signoff/pending`.
+The charge beyond the two mirror branches misses its stretch row at every corner. The comparator
+takes about 60 fC a period of it, the one-shot 140 fC, the phases and their loads 100 fC and the
+mirror's small copies 65 fC. The open items are listed in `signoff/pending`, and the datasheet is
+in `doc/datasheet.md`.
 
 ## Using it
 

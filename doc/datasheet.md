@@ -46,12 +46,12 @@ fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 | smallest gap between phi1 and phi2 at half the supply | freq | 5 | 194 | 202 | 181 | ns |
 | vc when rst falls at 160 nA | freq | | -3.6 | -1.7 | -4.9 | mV |
 | frequency change from 1.62 to 1.98 V at 27 C | supply | 3 | 0.52 | 1.07 | 0.56 | % |
-| frequency drift from 0 to 70 C | temp | 30 | TEMP_TT | TEMP_SS | TEMP_FF | % |
+| frequency drift from 0 to 70 C | temp | 30 | 14.6 | 14.9 | 15.3 | % |
 | start-up after a 10 us supply ramp, worse of 16 and 160 nA | startup | 5 | 3.88 | 3.67 | 4.01 | periods |
 | start after a 16 nA current arriving 30 us after the supply | startup | 5 | 3.17 | 3.04 | 3.22 | periods |
-| restart from vc at vdd, trip high and rst low | recover | 5 | 0.00 | RECOVER_SS | RECOVER_FF | periods |
-| settling after a step from 16 to 160 nA and back | step | | STEP_TT | STEP_SS | STEP_FF | periods |
-| period sigma over mean, 30 seeds at 16 nA | mismatch | 3 | 1.01 | | | % |
+| restart from vc at vdd, trip high and rst low | recover | 5 | 0.00 | 0.00 | 0.94 | periods |
+| settling after a step from 16 to 160 nA and back | step | | 3.20 | 2.69 | 4.38 | periods |
+| period sigma over mean, 30 seeds at 16 nA | mismatch | 3 | 1.05 | | | % |
 
 The supply current at fast_hot is above the tt figure because the comparator and the one-shot switch
 faster and harder at 1.98 V. The charge beyond the two mirror branches misses its stretch limit. About
@@ -64,7 +64,7 @@ its own supply).
 ![frequency against control current](curve.png)
 
 The curve comes from the curve bench at each corner. The frequency rises a little slower than the
-current, because the comparator's trip rises by about 110 to 130 mV over the decade.
+current, because the comparator's trip rises by 103 to 127 mV over the decade (comparator block bench).
 
 ## Waveforms
 
@@ -78,7 +78,8 @@ At power-up the mirror's gate node rises with vdd and only the control current p
 first good period begins about three periods after the supply ramp at 16 nA and four at 160 nA. When
 the control current arrives after the supply, the oscillator starts about three periods later. The
 one-shot answers trip's level, so a start with the ramp above the trip restarts at once. After a step
-of the control current the frequency settles within about three and a half periods.
+of the control current from 16 to 160 nA the frequency settles within 2.7 to 4.4 periods, and
+within 1.9 to 2.3 periods after the step back.
 
 ## Not yet characterised
 
