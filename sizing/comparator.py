@@ -5,14 +5,7 @@ import subprocess
 import sys
 import tempfile
 
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
-
-# name, transistors, passives, supply, temperature
-CORNERS = [
-    ("tt", "tt", "nom", "typical", 1.8, 27),
-    ("slow_cold", "ss", "high", "high", 1.62, 0),
-    ("fast_hot", "ff", "low", "low", 1.98, 70),
-]
+from kit import CORNERS, models, spiceinit
 
 # kind, width, length
 DEVICES = [
@@ -28,14 +21,7 @@ DEVICES = [
 DRIVES = [0.0, 0.25, 0.5, 1.0]
 
 HEADER = """device currents at {name}
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include {pdk}/continuous/parameters_fet_{fet}.spice
-.include {pdk}/continuous/parameters_res_{res}.spice
-.include {pdk}/continuous/parameters_cap_{res}.spice
-.include {pdk}/continuous/models_global.spice
-.include {pdk}/continuous/models_fet.spice
-.include {pdk}/corners/{fet}.spice
-.option gmin=1e-15
+{models}.option gmin=1e-15
 .temp {temp}
 vdd vdd 0 {vdd}
 vhalf half 0 {half}
@@ -47,8 +33,8 @@ def junction(width):
 
 
 def deck(corner):
-    name, fet, res, _, vdd, temp = corner
-    text = HEADER.format(name=name, pdk=PDK, fet=fet, res=res, temp=temp, vdd=vdd, half=vdd / 2)
+    name, fet, rescap, vdd, temp = corner
+    text = HEADER.format(name=name, models=models(fet, rescap), temp=temp, vdd=vdd, half=vdd / 2)
     probes = []
     for index, (kind, width, length) in enumerate(DEVICES):
         for step, drive in enumerate(DRIVES):
@@ -70,8 +56,7 @@ def main():
     print("drain current at half supply across the channel, gate drive as a fraction of the supply")
     print(f"{'device':28s}" + "".join(f"{drive:>11.2f}" for drive in DRIVES))
     with tempfile.TemporaryDirectory() as folder:
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        spiceinit(folder)
         for corner in CORNERS:
             print(f"running {corner[0]}", file=sys.stderr)
             text, probes = deck(corner)

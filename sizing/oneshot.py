@@ -6,14 +6,7 @@ import subprocess
 import sys
 import tempfile
 
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
-
-# name, transistors, passives, supply, temperature
-CORNERS = [
-    ("tt", "tt", "nom", 1.8, 27),
-    ("slow_cold", "ss", "high", 1.62, 0),
-    ("fast_hot", "ff", "low", 1.98, 70),
-]
+from kit import CORNERS, models, spiceinit
 
 JUNCTION = "ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 
@@ -21,15 +14,7 @@ JUNCTION = "ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 # within one e-fold of that current on the ramp, which takes about 40 nA at
 # 16 nA and 400 nA at 160 nA.
 DECK = """sizing at {name}
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include {pdk}/continuous/parameters_fet_{fet}.spice
-.include {pdk}/continuous/parameters_res_{rescap}.spice
-.include {pdk}/continuous/parameters_cap_{rescap}.spice
-.include {pdk}/continuous/models_global.spice
-.include {pdk}/continuous/models_fet.spice
-.include {pdk}/continuous/models_capacitors.spice
-.include {pdk}/corners/{fet}.spice
-.temp {temp}
+{models}.temp {temp}
 .param vdd={vdd}
 .option gmin=1e-15
 
@@ -100,7 +85,7 @@ def simulate(corner, folder):
     name, fet, rescap, vdd, temp = corner
 
     # write and run the deck
-    deck = DECK.format(name=name, pdk=PDK, fet=fet, rescap=rescap, temp=temp, vdd=vdd, junction=JUNCTION)
+    deck = DECK.format(name=name, models=models(fet, rescap), temp=temp, vdd=vdd, junction=JUNCTION)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
@@ -124,9 +109,7 @@ def simulate(corner, folder):
 def main():
     rows = []
     with tempfile.TemporaryDirectory() as folder:
-        # match the ngspice settings of signoff
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        spiceinit(folder)
         for corner in CORNERS:
             print(f"simulating {corner[0]} ...", flush=True)
             rows.append((corner, simulate(corner, folder)))
