@@ -10,6 +10,7 @@ os.environ.setdefault("MPLBACKEND", "Agg")
 import numpy as np  # noqa: E402
 
 from gtosc import MeasureError, measure, wave  # noqa: E402
+from gtosc.post import CURRENTS  # noqa: E402
 
 TRACES = (("vc", "vc"), ("trip", "trip"), ("rst", "rst"), ("clk", "clk"), ("phi1", "phi1"), ("phi2", "phi2"))
 
@@ -67,6 +68,7 @@ def figure(folder, vdd, output, periods=2):
 def curve(folders, vdd, output):
     """Plot frequency against control current for each curve run folder and return the frequencies."""
     import matplotlib.pyplot as plt
+    from matplotlib.ticker import NullFormatter
 
     fig, axis = plt.subplots(figsize=(5, 3.6), dpi=80)
     found = {}
@@ -83,8 +85,6 @@ def curve(folders, vdd, output):
 
     # Mark the specified range at 16 nA
     axis.plot([16, 16], [20, 50], color="grey", linewidth=3, alpha=0.4)
-    from matplotlib.ticker import NullFormatter
-
     # Label the swept currents in plain numbers
     axis.set_xticks([float(label) for label in CURRENTS], CURRENTS)
     axis.set_yticks([20, 30, 50, 100, 200, 300], ["20", "30", "50", "100", "200", "300"])
@@ -102,7 +102,6 @@ def curve(folders, vdd, output):
     return found
 
 
-CURRENTS = ("16", "25", "40", "63", "100", "160")
 CORNER_VDD = {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
 
 
