@@ -3,7 +3,7 @@
 
 * input device
 XMN1 x vc vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.580 as=0.580 pd=4.58 ps=4.58
-* W/L 1/4 at icmp = I/2 puts the trip near 0.47 V in weak inversion; 16 um2 keeps sigma(VT) at 0.8 mV
+* W/L 1/4 at icmp near 0.43 I puts the trip at 0.48 V at tt in weak inversion; 16 um2 keeps sigma(VT) at 0.8 mV
 
 * state latch
 * The set stack works only while hold is low and the clear stack only while hold is high, so the

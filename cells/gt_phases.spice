@@ -4,7 +4,7 @@
 
 * toggle on the rising edge of rst
 * A three-latch edge-triggered flip-flop, because transmission-gate latches raced through both
-* latches on the 3 ns fall of rst. hvt pmos and L = 0.5 nmos keep every off device to a few pA at fast_hot.
+* latches on the 3 ns fall of rst. hvt pmos and L = 0.5 nmos leak 3.2 and 2.4 pA when off at fast_hot (sizing/oneshot.py).
 XSETLP1 setl reset vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSETLP2 setl setb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSETLN1 setl reset setls1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -52,7 +52,7 @@ XN2NB gate2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 XN2NC gate2 phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffers
-* minimum first stage, then a double-width pmos that lifts 20 fF in a few ns at slow_cold
+* minimum first stage, then a double-width pmos for the 20 fF load
 XB1AP buf1 gate1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB1AN buf1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB1BP phi1 buf1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -26,7 +26,8 @@ First round
        and f160 runs several percent fast.
      - Moves the ratio and the 160 nA model figure.
      - Reset switch sized for R_on at most 7 kOhm at slow_cold and 10 kOhm at
-       ff, 70 C, 1.62 V (2.9 and 3.4 kOhm drawn from the sizing run), so the
+       ff, 70 C, 1.62 V (2.9 and 3.4 kOhm in scratch runs of the switch alone on the schematic,
+       not kept in the project), so the
        pulse lasts more than five R_on C. The model takes Vrst from a block
        run.
      - ``freq.vc_reset_mv``; rows ratio and model160; the crossing run at ff,
@@ -46,21 +47,24 @@ First round
      - Risks the ratio row.
      - fast_hot is the design case. The comparator device works in weak
        inversion and delays that do not scale with I are kept short.
-     - Row ratio at fast_hot, 7.56 on the schematic. The comparator block
-       bench prints ``trip_decade_mv``, 113 mV at tt, 103 mV at slow_cold and
-       127 mV at fast_hot. That is above the 100 mV planned for 70 C, because
-       the comparator device reaches moderate inversion at 160 nA, and the
-       ratio row still holds.
+     - Row ratio at fast_hot, 7.56 (freq bench in ``signoff run``,
+       schematic). The comparator block bench prints ``trip_decade_mv``, 113 mV
+       at tt, 103 mV at slow_cold and 127 mV at fast_hot (``signoff sim``,
+       schematic). That is above the 100 mV planned for 70 C. By hand the
+       device's inversion coefficient is near 0.05 at 16 nA and so near 0.5 at
+       160 nA, where the log law no longer holds. The ratio row still holds.
    * - R4
      - A mirror sized for 1 % matching puts 3 to 5 pF on its gate node, which
        settles too slowly during the 10 us supply ramp at 160 nA.
      - Risks the startup row.
-     - The gate node is held near 2.3 pF (AC run of the mirror alone at tt)
+     - The gate node is held near 2.3 pF (a scratch AC run of the mirror alone
+       at tt on the schematic, not kept in the project)
        with only the input and charging devices at the matched size. The
        startup bench runs 16 and 160 nA and prints the worse; the step bench
        records settling. During the ramp the gate node rises with vdd and
-       only I pulls it down, so the first good period starts 3.1 to 3.8
-       periods after the ramp begins (schematic, all three corners).
+       only I pulls it down, so the first good period starts 3.7 to 4.0
+       periods after the ramp begins at 160 nA (startup bench in
+       ``signoff run``, schematic, all three corners).
      - Row startup; ``step.settle_periods``.
    * - R5
      - The old tt target with the old process spread gave 48 to 51 kHz at
@@ -84,7 +88,8 @@ First round
        core uses hvt PMOS and NMOS of L 0.5 um or more. The comparator reads
        the slow x with a latch whose two stacks are never armed together.
      - Stretch row extra_charge, printed at every corner: 72 % at tt, 54 % at
-       slow_cold and 104 % at fast_hot on the schematic, pending.
+       slow_cold and 104 % at fast_hot (freq bench in ``signoff run``,
+       schematic), pending.
    * - R8
      - t_os and t_cmp each end on a gate threshold that follows vdd, which
        costs 1.2 to 1.6 % of the period across the supply.

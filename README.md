@@ -5,7 +5,8 @@ devices). A PMOS copy of the chip's control current charges a 0.97 pF MIM capaci
 the gate of an NMOS whose drain meets a second copy of the current, so the comparator draws current
 only while the ramp is near its trip point. A latch with pulses back onto the NMOS drain snaps the edge, a one-shot starved by a
 third copy empties the capacitor, and a toggle turns the pulse train into two non-overlapping phases.
-At 16 nA of control current it runs near 30 kHz and draws about 44 nA from vdd in all, and its
+At 16 nA of control current it runs near 30 kHz and draws about 44 nA from vdd in all (freq bench at
+tt, schematic), and its
 frequency follows the control current from 16 to 160 nA.
 
 ## Block diagram
@@ -29,7 +30,7 @@ frequency follows the control current from 16 to 160 nA.
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
-| iin | input | control current sunk by the chip, 16 nA nominal, 16 to 160 nA. iin sits 0.53 V or more above vss at 160 nA, slow_cold |
+| iin | input | control current sunk by the chip, 16 nA nominal, 16 to 160 nA. iin sits 0.53 V or more above vss at 160 nA, slow_cold (a scratch run of the mirror alone, schematic, not kept in the project) |
 | clk | output | one rising edge per period, high for the reset pulse, full swing |
 | phi1, phi2 | outputs | two non-overlapping phases at f/2, low together for the whole reset pulse |
 
@@ -60,8 +61,9 @@ passives low). The core is not drawn yet, so no figure is from an extracted layo
 | settling after a 16 to 160 nA step and back (periods) | step | | 3.20 | 2.69 | 4.38 |
 | period sigma over mean, 30 seeds at 16 nA (%) | mismatch | 3 | 1.05 | | |
 
-The charge beyond the two mirror branches misses its stretch row at every corner. The comparator
-takes about 60 fC a period of it, the one-shot 140 fC, the phases and their loads 100 fC and the
+The charge beyond the two mirror branches misses its stretch row at every corner. In a scratch copy of the
+freq bench at tt (schematic, not kept in the project) with each block on its own supply, the comparator
+took about 60 fC a period of it, the one-shot 140 fC, the phases and their loads 100 fC and the
 mirror's small copies 65 fC. The open items are listed in `signoff/pending`, and the datasheet is
 in `doc/datasheet.md`.
 

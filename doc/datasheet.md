@@ -20,7 +20,8 @@ figure is from an extracted layout yet, and none is from the frequency model, wh
 | load on clk, phi1 and phi2 | | 20 | | fF |
 
 The chip's sink on iin must stay saturated with iin at 0.5 V above vss. The mirror's input sits
-0.53 V above vss at 160 nA at slow_cold.
+0.53 V above vss at 160 nA at slow_cold, in a scratch run of the mirror alone on the schematic that
+is not kept in the project.
 
 ## Ports
 
@@ -28,7 +29,7 @@ The chip's sink on iin must stay saturated with iin at 0.5 V above vss. The mirr
 |---|---|---|
 | vdd, vss | supply | IP supply and ground |
 | iin | input | control current, sunk by the chip |
-| clk | output | one rising edge a period, high for the reset pulse (about 1 us at 16 nA, 0.1 to 0.16 us at 160 nA) |
+| clk | output | one rising edge a period, high for the reset pulse, 0.59 to 1.33 us at 16 nA and 93 to 179 ns at 160 nA over the corners and supply crossings (oneshot block bench, schematic) |
 | phi1, phi2 | outputs | two phases at half the clk frequency. Both are low while clk is high, so the gap between them is the reset pulse |
 
 ## Characteristics
@@ -56,8 +57,8 @@ fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 The supply current at fast_hot is above the tt figure because the comparator and the one-shot switch
 faster and harder at 1.98 V. The charge beyond the two mirror branches misses its stretch limit. About
 60 fC a period goes into the comparator, 140 fC into the one-shot, 100 fC into the phases and their
-loads, and 65 fC into the mirror's comparator and one-shot copies (loop run at tt with each block on
-its own supply).
+loads, and 65 fC into the mirror's comparator and one-shot copies (a scratch copy of the freq bench at
+tt with each block on its own supply, schematic, not kept in the project).
 
 ## Frequency against control current
 
@@ -75,8 +76,9 @@ The waveforms are the last two periods of the freq bench at tt.
 ## Start-up and mode changes
 
 At power-up the mirror's gate node rises with vdd and only the control current pulls it down, so the
-first good period begins about three periods after the supply ramp at 16 nA and four at 160 nA. When
-the control current arrives after the supply, the oscillator starts about three periods later. The
+first good period begins 3.1 to 3.3 periods after the supply ramp at 16 nA and 3.7 to 4.0 at 160 nA
+(startup bench, schematic). When
+the control current arrives after the supply, the oscillator starts 3.0 to 3.2 periods later. The
 one-shot answers trip's level, so a start with the ramp above the trip restarts at once. After a step
 of the control current from 16 to 160 nA the frequency settles within 2.7 to 4.4 periods, and
 within 1.9 to 2.3 periods after the step back.

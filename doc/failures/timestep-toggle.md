@@ -9,4 +9,4 @@ step. The solver then picks either stable state of the flip-flop, because the or
 the step is lost.
 
 Fix: every bench caps the step at 2 ns in its 16 nA runs. The 160 nA runs already use a 1 ns step. A 220 us
-run at 16 nA takes about 45 s.
+run at 16 nA took about 60 s with the cap against 14 s without it.
