@@ -16,7 +16,7 @@ xramp vc rst 0 gt_ramp
 xoneshot sup 0 trip ios rst clk gt_oneshot
 cclk clk 0 20f
 
-xdut vdd 0 vc x trip gt_comparator
+xdut vdd 0 vc rst x trip gt_comparator
 
 * start from a reset ramp
 * The operating point can leave trip between the rails, so skip the first microsecond.
