@@ -5,7 +5,7 @@ import subprocess
 import sys
 import tempfile
 
-from kit import CORNERS, models, spiceinit
+from kit import CORNERS, models, pdk, spiceinit
 
 # kind, width, length
 DEVICES = [
@@ -53,6 +53,7 @@ def deck(corner):
 
 
 def main():
+    pdk()
     print("drain current at half supply across the channel, gate drive as a fraction of the supply")
     print(f"{'device':28s}" + "".join(f"{drive:>11.2f}" for drive in DRIVES))
     with tempfile.TemporaryDirectory() as folder:

@@ -7,7 +7,8 @@ import tempfile
 
 import numpy as np
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+from kit import library
+
 CORNERS = [("tt", 1.8, 27), ("ss", 1.62, 0), ("ff", 1.98, 70)]
 DEVICES = [
     ("nfet_01v8", "n", 1.0, 8.0),
@@ -17,7 +18,7 @@ DEVICES = [
 TARGETS = [25, 20, 15, 10, 5]
 
 
-def sweep(device, polarity, width, length, process, vdd, temp, folder):
+def sweep(kit, device, polarity, width, length, process, vdd, temp, folder):
     deck = os.path.join(folder, f"{device}_{process}.sp")
     data = os.path.join(folder, f"{device}_{process}.txt")
     area = f"ad={0.29 * width:.3f} as={0.29 * width:.3f} pd={2 * (width + 0.29):.3f} ps={2 * (width + 0.29):.3f}"
@@ -29,7 +30,7 @@ def sweep(device, polarity, width, length, process, vdd, temp, folder):
     gate = "v(g)" if polarity == "n" else "-v(g,s)"
     sweep_range = f"vg 0 {vdd} 0.005" if polarity == "n" else f"vg 0 {-vdd} -0.005"
     with open(deck, "w") as handle:
-        handle.write(f"gm/ID sweep {device}\n.lib {KIT} {process}\n.temp {temp}\n{body}"
+        handle.write(f"gm/ID sweep {device}\n.lib {kit} {process}\n.temp {temp}\n{body}"
                      f".control\nset num_threads=1\nset wr_singlescale\ndc {sweep_range}\n"
                      f"let id = {current}\nlet vgs = {gate}\nwrdata {data} vgs id\n.endc\n.end\n")
     subprocess.run(["ngspice", "-b", deck], check=True, capture_output=True)
@@ -42,13 +43,14 @@ def sweep(device, polarity, width, length, process, vdd, temp, folder):
 
 
 def main():
+    kit = library()
     with tempfile.TemporaryDirectory() as folder:
         for device, polarity, width, length in DEVICES:
             print(f"{device} W/L = {width}/{length}, |VDS| = VDD/2")
             print(f"{'corner':8s}" + "".join(f"  gm/ID={g:<3d} ID/(W/L) VGS" for g in TARGETS))
             for process, vdd, temp in CORNERS:
                 print(f"sweeping {device} at {process}", file=sys.stderr)
-                vgs, current, gm_id = sweep(device, polarity, width, length, process, vdd, temp, folder)
+                vgs, current, gm_id = sweep(kit, device, polarity, width, length, process, vdd, temp, folder)
                 row = f"{process:8s}"
                 # Walk down from weak inversion: the first point below each target
                 peak = int(np.argmax(gm_id))

@@ -1,8 +1,7 @@
 """PDK corners and model set-up of the sizing scripts."""
 
 import os
-
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+import sys
 
 # name, transistors, passives, supply, temperature
 CORNERS = [
@@ -22,9 +21,25 @@ MODELS = """.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_fact
 """
 
 
+def pdk():
+    """Folder of the sky130A ngspice models under PDK_ROOT, or stop with the reason."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        sys.exit("error: PDK_ROOT is not set. Set it to the folder that holds sky130A.")
+    folder = os.path.join(root, "sky130A", "libs.tech", "combined")
+    if not os.path.isfile(os.path.join(folder, "sky130.lib.spice")):
+        sys.exit(f"error: PDK_ROOT={root} does not hold sky130A ({folder}/sky130.lib.spice is missing).")
+    return folder
+
+
+def library():
+    """Path of the sky130A corner library."""
+    return os.path.join(pdk(), "sky130.lib.spice")
+
+
 def models(fet, rescap):
     """Model lines of one corner, read piece by piece to skip the slow .lib call."""
-    return MODELS.format(pdk=PDK, fet=fet, rescap=rescap)
+    return MODELS.format(pdk=pdk(), fet=fet, rescap=rescap)
 
 
 def spiceinit(folder):

@@ -6,7 +6,7 @@ import subprocess
 import sys
 import tempfile
 
-from kit import CORNERS, models, spiceinit
+from kit import CORNERS, models, pdk, spiceinit
 
 JUNCTION = "ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 
@@ -107,6 +107,7 @@ def simulate(corner, folder):
 
 
 def main():
+    pdk()
     rows = []
     with tempfile.TemporaryDirectory() as folder:
         spiceinit(folder)
