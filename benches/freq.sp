@@ -30,10 +30,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* Run each current for 12 whole periods at slow_cold (25.1 and 206 kHz, this bench, schematic),
+* so the 8 measured ones follow up to 4 of start-up.
+
 * run at 16 nA
 * Cap the step at 2 ns. A 10 ns step can take trip, rst and the toggle's feedback in one
 * step, and the toggle then resolves to the wrong state.
-tran 10n 320u 0 2n
+tran 10n 540u 0 2n
 let rst = v(xdut.rst)
 let trip = v(xdut.trip)
 let vc = v(xdut.vc)
@@ -43,7 +46,7 @@ wrdata freq16.txt clk phi1 phi2 rst trip vc idd iin
 
 * run at 160 nA
 alter iref dc=160n
-tran 1n 36u
+tran 1n 66u
 let rst = v(xdut.rst)
 let trip = v(xdut.trip)
 let vc = v(xdut.vc)

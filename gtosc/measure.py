@@ -121,6 +121,16 @@ def frequency_khz(t, clk, vdd, count=4):
     return float(1e-3 / spans[-count:].mean())
 
 
+def repeat_pct(t, clk, vdd, count=8):
+    """Spread (max - min) of the last `count` whole periods over their mean, in %."""
+    count = _count(count)
+    spans = periods(t, clk, vdd)
+    if spans.size < count:
+        raise MeasureError(f"clk has {spans.size} whole periods and {count} are needed")
+    spans = spans[-count:]
+    return float(100 * (spans.max() - spans.min()) / spans.mean())
+
+
 def window(t, clk, vdd, count):
     """Rising clk edges `count` periods before the last one, and the last one."""
     count = _count(count)
@@ -269,6 +279,47 @@ def start_periods(t, clk, supply, vdd, tolerance=0.05, settled_count=2):
     edges = crossings(t, clk, vdd / 2, "rise")
     edge, settled = _settling_edge(edges[edges >= ramp_start], tolerance, settled_count)
     return float((edge - ramp_start) / settled)
+
+
+def spurious_edges(t, clk, supply, vdd, count=16, period_fraction=0.7, pulse_fraction=0.5):
+    """Short periods and short clk high pulses over the `count` whole periods after the supply ramp ends.
+
+    Returns the number of periods under period_fraction of their median, the number of high pulses
+    (rise to the next fall at vdd/2) under pulse_fraction of their median, and the median period in s.
+    """
+    t, (clk, supply) = _waveform(t, clk, supply)
+    vdd = _supply(vdd)
+    count = _count(count)
+
+    # Find the end of the supply ramp
+    low, high = 0.01 * vdd, 0.99 * vdd
+    if supply[0] > low:
+        raise MeasureError("supply is already above 1% of vdd at the first time point")
+    ends = crossings(t, supply, high, "rise")
+    if ends.size == 0:
+        raise MeasureError("supply never reaches 99% of vdd")
+    ramp_end = ends[0]
+
+    # Take the periods and pulses that follow it
+    rises = crossings(t, clk, vdd / 2, "rise")
+    rises = rises[rises > ramp_end]
+    if rises.size < count + 1:
+        raise MeasureError(f"clk has {max(rises.size - 1, 0)} whole periods after the supply ramp and {count} are needed")
+    rises = rises[: count + 1]
+    spans = np.diff(rises)
+    falls = crossings(t, clk, vdd / 2, "fall")
+    widths = []
+    for rise in rises[:-1]:
+        later = falls[falls > rise]
+        widths.append(later[0] - rise)
+    widths = np.array(widths)
+
+    # Count the short ones against their medians
+    median_period = float(np.median(spans))
+    median_width = float(np.median(widths))
+    short_periods = int(np.count_nonzero(spans < period_fraction * median_period))
+    short_pulses = int(np.count_nonzero(widths < pulse_fraction * median_width))
+    return short_periods, short_pulses, median_period
 
 
 def settle_periods(t, clk, vdd, t_step, tolerance=0.05, settled_count=2):

@@ -13,6 +13,8 @@ import numpy as np  # noqa: E402
 from gtosc import MeasureError, measure, wave  # noqa: E402
 
 COUNT = 4
+SETTLED_COUNT = 8
+EDGES_COUNT = 16
 FREQ_COLUMNS = ("clk", "phi1", "phi2", "rst", "trip", "vc", "idd", "iin")
 SUPPLY_FILES = {"162": 1.62, "180": 1.80, "198": 1.98}
 TEMPERATURES = ("0", "27", "70")
@@ -73,15 +75,17 @@ def freq(folder, vdd):
     # Measure the 16 nA run
     with _about("freq16.txt"):
         t = low["time"]
-        f16 = measure.frequency_khz(t, low["clk"], vdd, COUNT)
-        t0, t1 = measure.window(t, low["clk"], vdd, COUNT)
+        f16 = measure.frequency_khz(t, low["clk"], vdd, SETTLED_COUNT)
+        repeat16 = measure.repeat_pct(t, low["clk"], vdd, SETTLED_COUNT)
+        t0, t1 = measure.window(t, low["clk"], vdd, SETTLED_COUNT)
         idd16 = measure.average_current_na(t, low["idd"], t0, t1)
-        extra = measure.extra_charge_pct(t, low["idd"], low["iin"], low["clk"], low["rst"], low["trip"], vdd, COUNT)
+        extra = measure.extra_charge_pct(t, low["idd"], low["iin"], low["clk"], low["rst"], low["trip"], vdd, SETTLED_COUNT)
 
     # Measure the 160 nA run
     with _about("freq160.txt"):
         t = high["time"]
-        f160 = measure.frequency_khz(t, high["clk"], vdd, COUNT)
+        f160 = measure.frequency_khz(t, high["clk"], vdd, SETTLED_COUNT)
+        repeat160 = measure.repeat_pct(t, high["clk"], vdd, SETTLED_COUNT)
         t0, t1 = measure.window(t, high["clk"], vdd, COUNT)
         resets = measure.crossings(t, high["rst"], vdd / 2, "fall")
         resets = resets[(resets >= t0) & (resets <= t1)]
@@ -98,6 +102,9 @@ def freq(folder, vdd):
         ("good_periods", good16 + good160),
         ("vc_reset_mv", vc_reset),
         ("gap_ns", min(gap16, gap160)),
+        ("repeat16_pct", repeat16),
+        ("repeat160_pct", repeat160),
+        ("repeat_pct", max(repeat16, repeat160)),
     ]
 
 
@@ -154,6 +161,19 @@ def recover(folder, vdd):
     waves = _load(folder, name, ["clk", "supply"])
     with _about(name):
         return [("recover_periods", measure.start_periods(waves["time"], waves["clk"], waves["supply"], vdd))]
+
+
+def edges(folder, vdd):
+    name = "edges.txt"
+    waves = _load(folder, name, ["clk", "supply"])
+    with _about(name):
+        short_periods, short_pulses, median = measure.spurious_edges(waves["time"], waves["clk"], waves["supply"], vdd, EDGES_COUNT)
+    return [
+        ("spurious", short_periods + short_pulses),
+        ("short_periods", short_periods),
+        ("short_pulses", short_pulses),
+        ("median_period_us", 1e6 * median),
+    ]
 
 
 def _step_times(folder):
@@ -220,6 +240,7 @@ BENCHES = {
     "startup": startup,
     "recover": recover,
     "step": step,
+    "edges": edges,
 }
 
 

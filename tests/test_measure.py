@@ -405,3 +405,116 @@ def test_spread_and_drift_reject_bad_values(values):
 def test_spread_rejects_bad_reference():
     with pytest.raises(MeasureError, match="reference"):
         measure.spread_pct([30.0, 31.0], 0.0)
+
+
+# Period repeat
+
+
+def repeat(spans, count=8):
+    waves = signals.clock(signals.edges_from(1e-6, spans), VDD)
+    return measure.repeat_pct(waves["time"], waves["clk"], VDD, count)
+
+
+def test_repeat_of_clean_train_is_zero():
+    assert repeat([T16] * 10) == pytest.approx(0.0, abs=1e-6)
+    assert repeat([T160] * 8) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_repeat_known_answer():
+    spans = [40e-6, 10e-6, 10e-6, 10.03e-6, 9.99e-6, 10e-6, 10e-6, 10e-6, 10e-6]
+    assert repeat(spans) == pytest.approx(100 * 0.04e-6 / (80.02e-6 / 8), rel=1e-6)
+    assert repeat(list(reversed(spans[1:])) + [10e-6]) == pytest.approx(100 * 0.04e-6 / (80.02e-6 / 8), rel=1e-6)
+
+
+def test_repeat_takes_only_the_last_periods():
+    assert repeat([12e-6] + [10e-6] * 8) == pytest.approx(0.0, abs=1e-6)
+    assert repeat([12e-6] + [10e-6] * 7) == pytest.approx(100 * 2e-6 / (82e-6 / 8), rel=1e-6)
+    assert repeat([12e-6] + [10e-6] * 8, count=9) == pytest.approx(100 * 2e-6 / (92e-6 / 9), rel=1e-6)
+
+
+def test_repeat_needs_enough_periods():
+    with pytest.raises(MeasureError, match="7 whole periods and 8 are needed"):
+        repeat([10e-6] * 7)
+    with pytest.raises(MeasureError, match="count"):
+        repeat([10e-6] * 8, count=0)
+
+
+# Spurious edges
+
+# The supply reaches 99% at 100 us, so edge 4 (103 us) is the first one counted and edge 20 the last
+PERIOD = 10e-6
+
+
+def train(count=20, period=PERIOD, **options):
+    return signals.ramp_train([period] * count, VDD, first_edge=63e-6, **options)
+
+
+def spurious(waves, count=16):
+    return measure.spurious_edges(waves["time"], waves["clk"], waves["supply"], VDD, count)
+
+
+def test_spurious_clean_train():
+    short_periods, short_pulses, median = spurious(train())
+    assert (short_periods, short_pulses) == (0, 0)
+    assert median == pytest.approx(PERIOD, rel=1e-9)
+    assert spurious(train(period=12e-6))[2] == pytest.approx(12e-6, rel=1e-9)
+
+
+def test_spurious_count_double_pulse():
+    assert spurious(train(doubles={8: (1e-6, 0.1e-6)})) == (1, 1, pytest.approx(PERIOD, rel=1e-9))
+    assert spurious(train(doubles={8: (1.6e-6, 0.4e-6)}))[:2] == (1, 0)
+
+
+def test_spurious_count_short_reset_pulse():
+    assert spurious(train(widths={10: 0.1e-6}))[:2] == (0, 1)
+    assert spurious(train(widths={10: 0.1e-6, 12: 0.2e-6}))[:2] == (0, 2)
+
+
+def test_spurious_pulse_limit_is_half_the_median():
+    assert spurious(train(widths={10: 0.24e-6}))[:2] == (0, 1)
+
+    # A mean in place of the median would put the limit near 0.23 us and miss the 0.24 us pulse
+    assert spurious(train(widths={10: 0.1e-6, 12: 0.24e-6}))[:2] == (0, 2)
+    assert spurious(train(widths={10: 0.26e-6}))[:2] == (0, 0)
+
+
+def test_spurious_period_limit_is_point_seven_of_the_median():
+    spans = [PERIOD] * 20
+    spans[9] = 6.9e-6
+    assert spurious(signals.ramp_train(spans, VDD, first_edge=63e-6))[:2] == (1, 0)
+    spans[9] = 7.1e-6
+    assert spurious(signals.ramp_train(spans, VDD, first_edge=63e-6))[:2] == (0, 0)
+
+
+def test_spurious_ignore_edges_during_the_ramp():
+    assert spurious(train(doubles={1: (1e-6, 0.1e-6)}, widths={2: 0.1e-6}))[:2] == (0, 0)
+
+
+def test_spurious_count_the_sixteen_periods_only():
+    assert spurious(train(widths={19: 0.1e-6}))[:2] == (0, 1)
+    assert spurious(train(widths={20: 0.1e-6}))[:2] == (0, 0)
+
+    # A second pulse after edge 19 is the 17th edge, so its period counts and its pulse does not
+    assert spurious(train(doubles={19: (1e-6, 0.1e-6)}))[:2] == (1, 0)
+
+
+def test_spurious_need_sixteen_periods_after_the_ramp():
+    assert spurious(train(count=20))[:2] == (0, 0)
+    with pytest.raises(MeasureError, match="15 whole periods after the supply ramp and 16 are needed"):
+        spurious(train(count=19))
+
+
+def test_spurious_need_the_ramp():
+    waves = train()
+    waves["supply"] = 0.98 * waves["supply"]
+    with pytest.raises(MeasureError, match="never reaches 99%"):
+        spurious(waves)
+    waves["supply"] = np.full_like(waves["supply"], VDD)
+    with pytest.raises(MeasureError, match="already above"):
+        spurious(waves)
+
+
+def test_edges_file_garbled_fails_to_read(tmp_path):
+    path = signals.garble(signals.write(tmp_path / "edges.txt", train()))
+    with pytest.raises(MeasureError, match="edges.txt: line .* holds 2 values for 3 columns"):
+        wave.read(path, ["clk", "supply"])

@@ -60,16 +60,16 @@ def fails(result, *reasons):
         assert reason in result.stderr
 
 
-def write_freq(folder, low=None, high=None):
-    signals.write(folder / "freq16.txt", signals.oscillator([T16] * 7, VDD, **(low or {})))
-    signals.write(folder / "freq160.txt", signals.oscillator([T160] * 7, VDD, iin=160e-9, **(high or {})))
+def write_freq(folder, low=None, high=None, low_periods=None, high_periods=None):
+    signals.write(folder / "freq16.txt", signals.oscillator(low_periods or [T16] * 10, VDD, **(low or {})))
+    signals.write(folder / "freq160.txt", signals.oscillator(high_periods or [T160] * 10, VDD, iin=160e-9, **(high or {})))
 
 
 # freq bench
 
 
 def test_freq_known_answers(tmp_path):
-    resets = [0.05, 0.05, 0.05, 0.011, 0.013, 0.017, 0.019, 0.05]
+    resets = [0.05] * 6 + [0.011, 0.013, 0.017, 0.019, 0.05]
     write_freq(tmp_path, {"extra": 2e-9, "spike": 50e-15}, {"vc_reset": resets, "gaps": (25e-9, 15e-9)})
     result = run("freq", tmp_path)
     assert "reading freq16.txt" in result.stdout
@@ -82,6 +82,37 @@ def test_freq_known_answers(tmp_path):
     assert found["good_periods"] == 8
     assert found["vc_reset_mv"] == pytest.approx(15.0, rel=1e-6)
     assert found["gap_ns"] == pytest.approx(15.0, abs=0.01)
+    assert found["repeat_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+# Start-up periods, then eight settled ones whose last four differ in mean from all eight
+LOW_WIDE = [50e-6, 40e-6] + [1e-6 * span for span in (33.0, 33.2, 33.1, 33.3, 33.5, 33.4, 33.6, 33.5)]
+LOW_NARROW = [50e-6, 40e-6] + [1e-6 * span for span in (33.30, 33.32, 33.31, 33.33, 33.35, 33.34, 33.36, 33.35)]
+HIGH_WIDE = [8e-6, 6e-6] + [1e-6 * span for span in (4.00, 4.04, 4.02, 4.06, 4.08, 4.04, 4.10, 4.06)]
+HIGH_NARROW = [8e-6, 6e-6] + [1e-6 * span for span in (4.00, 4.02, 4.01, 4.03, 4.04, 4.02, 4.05, 4.03)]
+
+
+def settled_repeat(spans):
+    settled = np.array(spans[-8:])
+    return 100 * (settled.max() - settled.min()) / settled.mean()
+
+
+@pytest.mark.parametrize("low_periods, high_periods", [(LOW_WIDE, HIGH_NARROW), (LOW_NARROW, HIGH_WIDE)])
+def test_freq_takes_last_eight_periods_and_worse_repeat(tmp_path, low_periods, high_periods):
+    write_freq(tmp_path, {"extra": 2e-9, "spike": 50e-15}, {}, low_periods, high_periods)
+    found = figures(run("freq", tmp_path))
+    low, high = np.mean(low_periods[-8:]), np.mean(high_periods[-8:])
+    assert found["f16_khz"] == pytest.approx(1e-3 / low, rel=1e-6)
+    assert found["f160_khz"] == pytest.approx(1e-3 / high, rel=1e-6)
+    assert found["ratio"] == pytest.approx(low / high, rel=1e-6)
+    assert found["idd16_na"] == pytest.approx(32 + 2 + 1e9 * 50e-15 / low, rel=1e-6)
+    assert found["extra_charge_pct"] == pytest.approx(100 * (2e-9 * low + 50e-15) / (16e-9 * (low - 0.45e-6)), rel=1e-5)
+    repeat16, repeat160 = settled_repeat(low_periods), settled_repeat(high_periods)
+    assert repeat16 != pytest.approx(repeat160, rel=0.1)
+    assert found["repeat16_pct"] == pytest.approx(repeat16, rel=1e-6)
+    assert found["repeat160_pct"] == pytest.approx(repeat160, rel=1e-6)
+    assert found["repeat_pct"] == pytest.approx(max(repeat16, repeat160), rel=1e-6)
+    assert found["good_periods"] == 8
 
 
 @pytest.mark.parametrize("gap16, gap160, smaller", [(12e-9, 20e-9, 12.0), (20e-9, 9e-9, 9.0)])
@@ -90,7 +121,7 @@ def test_freq_gap_takes_smaller_run(tmp_path, gap16, gap160, smaller):
     assert figures(run("freq", tmp_path))["gap_ns"] == pytest.approx(smaller, abs=0.01)
 
 
-@pytest.mark.parametrize("low, high, count", [({"gap_at": {5: -3e-9}}, {}, 7), ({}, {"clk_high": {4: 0.8}, "weak_phase": {6: 0.7}}, 6)])
+@pytest.mark.parametrize("low, high, count", [({"gap_at": {8: -3e-9}}, {}, 7), ({}, {"clk_high": {7: 0.8}, "weak_phase": {9: 0.7}}, 6)])
 def test_freq_counts_good_periods_of_both_runs(tmp_path, low, high, count):
     write_freq(tmp_path, low, high)
     assert figures(run("freq", tmp_path))["good_periods"] == count
@@ -104,7 +135,7 @@ def test_freq_rejects_missing_file(tmp_path):
 
 def test_freq_rejects_missing_column(tmp_path, call):
     write_freq(tmp_path)
-    columns = signals.oscillator([T16] * 7, VDD)
+    columns = signals.oscillator([T16] * 10, VDD)
     del columns["trip"]
     signals.write(tmp_path / "freq16.txt", columns)
     fails(call("freq", tmp_path), "freq16.txt", "missing column trip")
@@ -112,7 +143,7 @@ def test_freq_rejects_missing_column(tmp_path, call):
 
 def test_freq_rejects_nan(tmp_path, call):
     write_freq(tmp_path)
-    columns = signals.oscillator([T160] * 7, VDD, iin=160e-9)
+    columns = signals.oscillator([T160] * 10, VDD, iin=160e-9)
     columns["vc"][100] = np.nan
     signals.write(tmp_path / "freq160.txt", columns)
     fails(call("freq", tmp_path), "freq160.txt", "vc = nan")
@@ -122,6 +153,13 @@ def test_freq_rejects_truncated_run(tmp_path, call):
     write_freq(tmp_path)
     signals.write(tmp_path / "freq160.txt", signals.oscillator([T160] * 4, VDD, iin=160e-9))
     fails(call("freq", tmp_path), "freq160.txt", "rising edges")
+
+
+@pytest.mark.parametrize("name, periods", [("freq16.txt", [T16] * 7), ("freq160.txt", [T160] * 7)])
+def test_freq_needs_eight_settled_periods(tmp_path, call, name, periods):
+    write_freq(tmp_path)
+    signals.write(tmp_path / name, signals.oscillator(periods, VDD, iin=16e-9 if name == "freq16.txt" else 160e-9))
+    fails(call("freq", tmp_path), name, "7 whole periods and 8 are needed")
 
 
 # Supply, temperature and mismatch benches
@@ -237,6 +275,50 @@ def test_startup_rejects_missing_supply_column(tmp_path, call):
     signals.write(tmp_path / "startup16.txt", signals.startup(QUICK_START_16[0]))
     signals.write(tmp_path / "startup160.txt", signals.clock(signals.edges_from(5e-6, QUICK_START_160[0])))
     fails(call("startup", tmp_path), "startup160.txt", "missing column supply")
+
+
+# Edges bench
+
+
+def write_edges(folder, **options):
+    return signals.write(folder / "edges.txt", signals.ramp_train([10e-6] * 20, VDD, first_edge=63e-6, **options))
+
+
+@pytest.mark.parametrize(
+    "options, short_periods, short_pulses",
+    [
+        ({}, 0, 0),
+        ({"doubles": {8: (1e-6, 0.1e-6)}}, 1, 1),
+        ({"doubles": {8: (1.6e-6, 0.4e-6)}}, 1, 0),
+        ({"widths": {10: 0.1e-6}}, 0, 1),
+        ({"doubles": {6: (0.8e-6, 0.05e-6)}, "widths": {12: 0.1e-6, 14: 0.15e-6}}, 1, 3),
+    ],
+)
+def test_edges_known_answers(tmp_path, options, short_periods, short_pulses):
+    write_edges(tmp_path, **options)
+    result = run("edges", tmp_path)
+    assert "reading edges.txt" in result.stdout
+    found = figures(result)
+    assert found["short_periods"] == short_periods
+    assert found["short_pulses"] == short_pulses
+    assert found["spurious"] == short_periods + short_pulses
+    assert found["median_period_us"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_edges_rejects_garbled_file(tmp_path, call):
+    signals.garble(write_edges(tmp_path))
+    fails(call("edges", tmp_path), "edges.txt", "holds 2 values for 3 columns")
+
+
+def test_edges_rejects_short_run(tmp_path, call):
+    signals.write(tmp_path / "edges.txt", signals.ramp_train([10e-6] * 19, VDD, first_edge=63e-6))
+    fails(call("edges", tmp_path), "edges.txt", "15 whole periods after the supply ramp and 16 are needed")
+
+
+def test_edges_rejects_missing_file_or_column(tmp_path, call):
+    fails(call("edges", tmp_path), "edges.txt", "file not found")
+    signals.write(tmp_path / "edges.txt", signals.clock(signals.edges_from(1e-6, [10e-6] * 20)))
+    fails(call("edges", tmp_path), "edges.txt", "missing column supply")
 
 
 # Step bench

@@ -32,15 +32,16 @@ def write(path, columns):
 
 
 def pulses(edges, width, vdd, highs=None, lows=None):
-    """Pulses whose rising and falling edges cross vdd/2 at each edge time and width later."""
+    """Pulses whose rising and falling edges cross vdd/2 at each edge time and width later (one width or one for each edge)."""
     highs, lows = highs or {}, lows or {}
+    widths = np.broadcast_to(width, np.shape(edges))
     points = [(0.0, 0.0)]
     low = 0.0
     for k, edge in enumerate(edges):
         high = highs.get(k, 1.0) * vdd
         points += [(edge - EDGE / 2, low), (edge + EDGE / 2, high)]
         low = lows.get(k, 0.0) * vdd
-        points += [(edge + width - EDGE / 2, high), (edge + width + EDGE / 2, low)]
+        points += [(edge + widths[k] - EDGE / 2, high), (edge + widths[k] + EDGE / 2, low)]
     return points
 
 
@@ -152,3 +153,37 @@ def step(edges, t_up, t_down, vdd=1.8, low=16e-9, high=160e-9):
         "iin": [(0.0, low), (t_up, low), (t_up + EDGE, high), (t_down, high), (t_down + EDGE, low), (stop, low)],
     }
     return sample(stop, shortest / 50, signals)
+
+
+def ramp_train(
+    periods, vdd=1.8, *, ramp_start=1e-6, ramp_time=100e-6, first_edge=60e-6, width=0.5e-6, widths=None, doubles=None
+):
+    """clk and supply columns of the edges bench, with the supply reaching 99% of vdd at ramp_start + 0.99 ramp_time.
+
+    clk rises at each edge for `width`, or for widths[k] at edge k. doubles maps an edge k to the
+    (delay, width) of a second pulse that rises `delay` after it.
+    """
+    edges = edges_from(first_edge, periods)
+    widths = np.array([(widths or {}).get(k, width) for k in range(edges.size)])
+    for k, (delay, second) in (doubles or {}).items():
+        edges = np.append(edges, edges[k] + delay)
+        widths = np.append(widths, second)
+    order = np.argsort(edges)
+    edges, widths = edges[order], widths[order]
+    if np.any(edges[1:] - edges[:-1] <= widths[:-1] + EDGE):
+        raise ValueError("a clk pulse overlaps the next one")
+    stop = edges[-1] + min(periods) / 2
+    signals = {
+        "clk": pulses(edges, widths, vdd),
+        "supply": [(0.0, 0.0), (ramp_start, 0.0), (ramp_start + ramp_time, vdd), (stop, vdd)],
+    }
+    return sample(stop, min(periods) / 50, signals)
+
+
+def garble(path, keep=0.6):
+    """Cut a written file inside the second value of a row, as a simulator stopped while writing leaves it."""
+    lines = path.read_text().splitlines(keepends=True)
+    row = max(int(keep * len(lines)), 1)
+    fields = lines[row].split()
+    path.write_text("".join(lines[:row]) + f" {fields[0]} {fields[1][:5]}")
+    return path

@@ -1,0 +1,41 @@
+gt_osc clk edges after a 100 us supply ramp at 48 nA
+.include $ROOT/cells/gt_osc.spice
+.include $ROOT/benches/fixture.spice
+
+* supplies: the IP's ramps, the bench's is up from the start
+vdd vdd 0 pwl(0 0 1u 0 101u {vdd})
+vbench vbench 0 1.8
+
+* control current through the bench sink and its enable switch
+* The sink is biased from the start and its output switch ramps with the supply, as in the start-up
+* bench, so the current flows through the whole ramp.
+iref vbench ref dc 48n
+xsink sink ref 0 gt_sink
+xenable iin enable sink 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+venable enable 0 pwl(0 0 1u 0 101u 1.8)
+
+* oscillator and its loads
+xdut vdd 0 iin clk phi1 phi2 gt_osc
+cclk clk 0 20f
+cphi1 phi1 0 20f
+cphi2 phi2 0 20f
+
+.save v(clk) v(vdd)
+
+.control
+option method=gear
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* run through the ramp and 16 periods beyond
+* Cap the step at 2 ns. A 10 ns step can take trip, rst and the toggle's feedback in one
+* step, and the toggle then resolves to the wrong state.
+* The 270 us after the ramp hold 18 periods at slow_cold (14.6 us, this bench, schematic), two more
+* than are counted.
+tran 10n 370u 0 2n
+let clk = v(clk)
+let supply = v(vdd)
+wrdata edges.txt clk supply
+.endc
+.end
