@@ -7,7 +7,7 @@ RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 CORNER ?= tt
 VDD ?= 1.8
 
-.PHONY: setup demo test pytest signoff sizing plots clean
+.PHONY: setup demo test pytest signoff sizing plots crossings clean
 
 # Install the Python package and its test and plot extras
 setup:
@@ -46,6 +46,17 @@ plots: setup
 	done
 	$(PYTHON) -m gtosc.plot waves build/signoff/gt_osc.sim.freq/spec/freq/tt 1.8 doc/waveforms.png
 	$(PYTHON) -m gtosc.plot curve $(foreach corner,tt slow_cold fast_hot,build/signoff/gt_osc.sim.curve_$(corner)/spec/curve/$(corner)) doc/curve.png
+
+# Run the block benches and the freq and edges benches at the four crossings, four at a time
+CROSSING_CORNERS := fast_hot_low slow_cold_high slow_passives_low fast_passives_high
+CROSSING_BENCHES := mirror ramp comparator oneshot phases freq edges
+JOBS ?= 4
+crossings: setup
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+	  xargs -P $(JOBS) -L 1 sh -c 'echo "running $$0 at $$1"; signoff sim benches/crossings/crossings.toml $$0 --corner $$1 \
+	    --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1 || echo "FAILED $$0 at $$1"'
+	@grep -h "^[a-z]* [a-z_]*: " build/crossings/*.log
 
 clean:
 	rm -rf build

@@ -11,8 +11,8 @@ XMN1 x vc vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.580 as=0.580 pd=4.58 ps=4
 * and it stays in the nA range until x falls away.
 * minimum: opens the sense path only between resets
 XSENSERST top rst vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* minimum: closes the sense path once xb has risen, so the diode carries no current while x is held low
-XSENSECUT cut xb top vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum: closes the sense path once trip has risen, so the diode carries no current while x is held low
+XSENSECUT cut trip top vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum standard V_T: conducts from about 0.5 V below vdd, ahead of the hvt inverter on x
 XSENSE sense x cut vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum: holds sense near vss between edges, a few mV at the pA that XSENSE leaks
@@ -23,13 +23,14 @@ XSNAP x sense vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=
 XEMPTY sense rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * latch on x
+* The inverter on x is the output, so trip rises within a nanosecond of x snapping.
 * minimum hvt: off until x is well below the point where XSENSE starts, so the inverter carries
 * no crowbar while x moves slowly
-XXBP xb x vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XXBP trip x vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum: as its partner
-XXBN xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XXBN trip x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum: holds x low from the trip until rst
-XHOLD x xb hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHOLD x trip hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum: lets go of x while rst is high
 XHOLDRST hold rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -40,16 +41,6 @@ XRSTBP rstb rst vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.122 as=0.
 XRSTBN rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum: lifts x to vdd within a few ns against XMN1, whose gate is still near the trip
 XLIFT x rstb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* output
-* minimum: xb has a sharp edge
-XXBBP xbb xb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* minimum: as its partner
-XXBBN xbb xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* twice minimum: drives the one-shot input
-XTRIPP trip xbb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* minimum: as its partner
-XTRIPN trip xbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * estimated wire loads
 Cwx x vss 2f
