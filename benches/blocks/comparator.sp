@@ -48,6 +48,7 @@ let period16_us = (end16-start16)*1e6
 let q16_fc = -charge16*1e15
 print trip16_mv delay16_ns release16_ns period16_us q16_fc
 set trip16 = $&trip16_mv
+set release16 = $&release16_ns
 
 * three ramps at 160 nA
 echo "running 160 nA"
@@ -70,9 +71,10 @@ let period160_us = (end160-start160)*1e6
 let q160_fc = -charge160*1e15
 print trip160_mv delay160_ns release160_ns period160_us q160_fc
 
-* trip shift over the decade
+* trip shift over the decade, and the slower clear
 let trip_decade_mv = trip160_mv - $trip16
-print trip_decade_mv
+let clear_ns = max(release160_ns, $release16)
+print trip_decade_mv clear_ns
 .endc
 
 .end
