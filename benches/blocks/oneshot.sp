@@ -1,7 +1,7 @@
 gt_oneshot block bench
 
-.param control=16n kos=0.5 tscale=1 thigh=300n
-.param t0={0.1u*tscale} t1={2.5u*tscale} t2={6u*tscale} t3={9u*tscale} tedge=60n
+.param control=16n kos=0.45 tscale=1
+.param thigh={300n*tscale} t0={0.1u*tscale} t1={2.5u*tscale} t2={6u*tscale} t3={9u*tscale} tedge=60n
 
 * supplies
 vdd vdd 0 {vdd}
@@ -16,18 +16,33 @@ xtp trip tin sup sup sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1
 xtn trip tin 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 ctrip trip 0 5f
 
-* ios from a PMOS mirror
-* Keep the copy small and without a cascode, because the charge on its drain enters the timing node at every pulse.
+* trip cleared through rst, as the comparator does, for the first pulse only
+* The inverters and the 2 ns RC between them end trip 2 to 5 ns after rst rises.
+venable enable 0 pwl(0 0 {t1-0.2u*tscale} 0 {t1-0.2u*tscale+1n} {vdd} {t2-0.5u*tscale} {vdd}
++ {t2-0.5u*tscale+1n} 0)
+xrstbarp rstbar rstload sup sup sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstbarn rstbar rstload 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+rdelay rstbar rstdelay 100k
+cdelay rstdelay 0 20f
+xclearp clear rstdelay sup sup sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclearn clear rstdelay 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear trip clear clearstack 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclearenable clearstack enable 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ios from a PMOS copy like the mirror's
+* The copy has the drain of the mirror's ios device, whose charge reaches the timing node at every
+* pulse. cgate stands for the mirror's gates on iin, which hold the copy's gate against that swing.
 iref gate 0 {kos*control}
-xmref gate gate refsup refsup sky130_fd_pr__pfet_01v8_hvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmout ios gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref gate gate refsup refsup sky130_fd_pr__pfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=5.58 ps=5.58
+cgate gate refsup 5p
+xmout ios gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 xdut vdd 0 trip ios rst clk gt_oneshot
 
-* reset switch gate and clk load
+* rst load of the ramp's reset switch and its wiring, and clk load
 vmrst rst rstload 0
-xresetgate 0 rstload 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-crst rstload 0 5f
+xresetgate 0 rstload 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+crst rstload 0 3f
 vmclk clk clkload 0
 cclk clkload 0 20f
 
@@ -45,61 +60,66 @@ rqload qload 0 1e9
 
 .control
 set num_threads=1
-save v(vdd) v(trip) v(rst) v(clk) v(qsupply) v(qload) i(vdd)
+save v(vdd) v(trip) v(rst) v(clk) v(qsupply) v(qload) v(xdut.timing) v(xdut.empty) i(vdd)
+let okall = 1
 
-* short trip pulse, then trip held high for 3 us
-echo "running 16 nA"
-tran 0.5n 11u 0 1n
-let half = v(vdd)[0]/2
-let low = v(vdd)[0]/10
-let high = v(vdd)[0]*0.9
-let quarter = v(vdd)[0]/4
-meas tran tripedge trig v(trip) val=$&low rise=1 td=2.4u targ v(trip) val=$&high rise=1 td=2.4u
-meas tran setdelay16 trig v(trip) val=$&quarter rise=1 td=2.4u targ v(rst) val=$&half rise=1 td=2.4u
-meas tran clkedge trig v(clk) val=$&low rise=1 td=2.4u targ v(clk) val=$&high rise=1 td=2.4u
-meas tran width16 trig v(rst) val=$&half rise=1 td=2.4u targ v(rst) val=$&half fall=1 td=2.4u
-meas tran supplystart16 find v(qsupply) at=2.4u
-meas tran supplyend16 find v(qsupply) at=5.9u
-meas tran loadstart16 find v(qload) at=2.4u
-meas tran loadend16 find v(qload) at=3u
-meas tran rest16 avg i(vdd) from=1u to=2.4u
-meas tran hold16 min v(rst) from=6.2u to=9u
-meas tran after16 find v(rst) at=9.4u
-meas tran rstlow16 min v(rst) from=4.5u to=5.9u
-meas tran rsthigh16 max v(rst) from=6.2u to=9u
+* rst-cleared pulse, then trip held high for 3 us, at three currents
+foreach current 16 48 160
+  echo "running $current nA"
+  let scale = 16/$current
+  alterparam control = {$current}n
+  alterparam tscale = $&scale
+  reset
+  let tstop = 11u*scale
+  let tmax = 1n*scale
+  tran 0.5n $&tstop 0 $&tmax
 
-* report 16 nA
-let trip_rise_ns = tripedge*1e9
-let set16_ns = setdelay16*1e9
-let clk_rise_ns = clkedge*1e9
-let tos16_ns = width16*1e9
-let q16_fc = (supplyend16-supplystart16)*1e3
-let qload16_fc = (loadend16-loadstart16)*1e3
-let q16_own_fc = q16_fc - qload16_fc
-let rest16_pa = -rest16*1e12
-let ok16 = (hold16 gt 0.9*v(vdd)[0])*(after16 lt 0.1*v(vdd)[0])
-print trip_rise_ns set16_ns clk_rise_ns tos16_ns q16_fc qload16_fc q16_own_fc rest16_pa rstlow16 rsthigh16
-set ok16 = $&ok16
+  * thresholds and windows
+  let half = v(vdd)[0]/2
+  let tenth = v(vdd)[0]/10
+  let quarter = v(vdd)[0]/4
+  let start = 2.4u*scale
+  let mid = 5.9u*scale
+  let held = 6.2u*scale + 100n
+  let late = 9u*scale
+  let after = 9.4u*scale + 100n
 
-* same sequence ten times faster
-echo "running 160 nA"
-alterparam control=160n
-alterparam tscale=0.1
-alterparam thigh=50n
-reset
-tran 0.1n 1.2u 0 0.2n
-let half = v(vdd)[0]/2
-let quarter = v(vdd)[0]/4
-meas tran setdelay160 trig v(trip) val=$&quarter rise=1 td=240n targ v(rst) val=$&half rise=1 td=240n
-meas tran width160 trig v(rst) val=$&half rise=1 td=240n targ v(rst) val=$&half fall=1 td=240n
-meas tran hold160 min v(rst) from=700n to=900n
-meas tran after160 find v(rst) at=1u
+  * rst-cleared pulse, and the start voltage once empty has fallen to a tenth of vdd
+  meas tran set{$current} trig v(trip) val=$&quarter rise=1 td=$&start targ v(rst) val=$&half rise=1 td=$&start
+  meas tran clear{$current} trig v(rst) val=$&half rise=1 td=$&start targ v(trip) val=$&half fall=1 td=$&start
+  meas tran width{$current} trig v(rst) val=$&half rise=1 td=$&start targ v(rst) val=$&half fall=1 td=$&start
+  meas tran timing{$current} find v(xdut.timing) when v(xdut.empty)=$&tenth fall=1 td=$&start
 
-* report 160 nA
-let set160_ns = setdelay160*1e9
-let tos160_ns = width160*1e9
-let hold_ok = $ok16*(hold160 gt 0.9*v(vdd)[0])*(after160 lt 0.1*v(vdd)[0])
-print set160_ns tos160_ns hold_ok
+  * trip held high past t_os
+  meas tran hold{$current} min v(rst) from=$&held to=$&late
+  meas tran end{$current} find v(rst) at=$&after
+
+  * report this current
+  let set{$current}_ns = set{$current}*1e9
+  let clear{$current}_ns = clear{$current}*1e9
+  let tos{$current}_ns = width{$current}*1e9
+  let start{$current}_mv = timing{$current}*1e3
+  print set{$current}_ns clear{$current}_ns tos{$current}_ns start{$current}_mv
+  let okall = okall*(hold{$current} gt 0.9*v(vdd)[0])*(end{$current} lt 0.1*v(vdd)[0])
+
+  * charge of the rst-cleared pulse at 16 nA
+  if $current = 16
+    meas tran supplystart find v(qsupply) at=$&start
+    meas tran supplyend find v(qsupply) at=$&mid
+    meas tran loadstart find v(qload) at=$&start
+    meas tran loadpeak max v(qload) from=$&start to=$&mid
+    meas tran rest avg i(vdd) from=1u to=$&start
+    let q16_fc = (supplyend-supplystart)*1e3
+    let qload16_fc = (loadpeak-loadstart)*1e3
+    let q16_own_fc = q16_fc - qload16_fc
+    let rest16_pa = -rest*1e12
+    print q16_fc qload16_fc q16_own_fc rest16_pa
+  end
+end
+
+* rst held by trip at every current
+let hold_ok = okall
+print hold_ok
 .endc
 
 .end
