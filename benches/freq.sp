@@ -26,6 +26,9 @@ cphi2 phi2 0 20f
 
 .control
 option method=gear
+* Tighten reltol to 1e-4. At the default 1e-3 the level that the reset leaves on vc scatters by
+* 0.7 mV from period to period, which alone spreads the 16 nA period by 0.09 %.
+option reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

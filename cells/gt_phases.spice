@@ -43,8 +43,23 @@ XQBMASTER qb m qbup vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0
 XQBHOLD qb q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum: as its partner
 XQBWRITE qb m tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum: shared by both writes, because m and mb are never high together
-XTAIL tail rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum: shared by both writes, because m and mb are never high together; it ends the write as rst falls
+XTAIL tail rst late vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum: starts the write only once rst is late high
+XTAILLATE late rstlate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* late copy of rst
+* The write waits until rst has cut the pull-ups of both NOR gates. A write that began as rst passed
+* V_T of XTAIL, with the NOR's hvt pull-up still on, gave a 3.6 ns glitch on the phase that was low
+* (freq bench at fast_hot, 16 nA, schematic).
+* minimum: two gate delays put the write after rst has passed about two thirds of the supply
+XLATEBP rstlateb rst vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum: as its partner
+XLATEBN rstlateb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum: rstlateb has a sharp edge
+XLATEP rstlate rstlateb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum: as its partner
+XLATEN rstlate rstlateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * phases
 * phi1 = q and not rst, and phi2 = not q and not rst. The slave changes only while rst is high, so the
