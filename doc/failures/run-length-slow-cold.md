@@ -6,3 +6,7 @@ before them.
 
 Fix: the 16 nA run of the freq bench is 320 us long, and the supply and temp runs 260 us, enough for
 the lower limit of 20 kHz in the freq bench and for 24 kHz in the other two.
+
+Later the freq bench measures its frequencies and the period repeat over the last 8 periods, so its
+runs are 540 us at 16 nA and 66 us at 160 nA: 12 whole periods at slow_cold, 4 for start-up and the 8
+that are measured.
