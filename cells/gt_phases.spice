@@ -52,10 +52,11 @@ XTAILLATE late rstlate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 * The write waits until rst has cut the pull-ups of both NOR gates. A write that began as rst passed
 * V_T of XTAIL, with the NOR's hvt pull-up still on, gave a 3.6 ns glitch on the phase that was low
 * (freq bench at fast_hot, 16 nA, schematic).
-* minimum: two gate delays put the write after rst has passed about two thirds of the supply
+* minimum hvt: strong against the long pull-down below
 XLATEBP rstlateb rst vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum: as its partner
-XLATEBN rstlateb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L = 4: the weak pull-down raises the threshold to about two thirds of the supply, so the write waits
+* for the level of rst and not only for two gate delays, which a slow start of rst can use up
+XLATEBN rstlateb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum: rstlateb has a sharp edge
 XLATEP rstlate rstlateb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum: as its partner
