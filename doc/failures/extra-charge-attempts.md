@@ -18,9 +18,9 @@ each corner, before the phases changed. At tt the charge bench split the charge 
 |---|---|---|---|
 | mirror's comparator and one-shot copies | 41 fC | 41 fC | 41 fC |
 | comparator | 79 fC (the first rst version) | 65 fC | 61 fC |
-| one-shot, clk load included | 142 fC | 124 fC | 124 fC |
+| one-shot, clk load included | 142 fC | 146 fC before the one-shot changed, 124 fC after | 124 fC |
 | phases, both loads included | 101 fC | 101 fC | 61 fC |
-| beyond the two branches | 362 fC (71 %) | 353 fC (69 %) | 287 fC (56 %) |
+| beyond the two branches | 362 fC (71 %) | 353 fC (69 %) before the one-shot changed | 287 fC (56 %) |
 
 The attempt 1 split was taken with the charge bench on the first rst comparator, which is the closest
 run that the project keeps to the first cut. The charge bench and the freq bench reckon C times the
