@@ -26,8 +26,8 @@ First round
        and f160 runs several percent fast.
      - Moves the ratio and the 160 nA model figure.
      - Reset switch sized for R_on at most 7 kOhm at slow_cold and 10 kOhm at
-       ff, 70 C, 1.62 V (2.9 and 3.4 kOhm in scratch runs of the switch alone on the schematic,
-       not kept in the project), so the
+       ff, 70 C, 1.62 V (2.84 and 3.34 kOhm, ramp block bench at slow_cold and
+       at fast_hot with the supply at 1.62 V, schematic), so the
        pulse lasts more than five R_on C. The model takes Vrst from a block
        run.
      - ``freq.vc_reset_mv``; rows ratio and model160; the crossing run at ff,
@@ -57,8 +57,8 @@ First round
      - A mirror sized for 1 % matching puts 3 to 5 pF on its gate node, which
        settles too slowly during the 10 us supply ramp at 160 nA.
      - Risks the startup row.
-     - The gate node is held near 2.3 pF (a scratch AC run of the mirror alone
-       at tt on the schematic, not kept in the project)
+     - The gate node is held to 2.35 pF at tt and 2.44 pF at slow_cold at
+       160 nA (mirror block bench, schematic)
        with only the input and charging devices at the matched size. The
        startup bench runs 16 and 160 nA and prints the worse; the step bench
        records settling. During the ramp the gate node rises with vdd and
@@ -85,11 +85,11 @@ First round
        hot.
      - Stretch row.
      - Every gate that sees a slow edge is starved or regenerative, and the
-       core uses hvt PMOS and NMOS of L 0.5 um or more. The comparator reads
-       the slow x with a latch whose two stacks are never armed together.
-     - Stretch row extra_charge, printed at every corner: 72 % at tt, 54 % at
-       slow_cold and 104 % at fast_hot (freq bench in ``signoff run``,
-       schematic), pending.
+       core uses hvt PMOS. The comparator reads the slow x with a PMOS into a
+       diode load, mirrored back onto x, so no path fights it while x moves.
+     - Stretch row extra_charge, printed at every corner: 61 % at tt, 47 % at
+       slow_cold and 89 % at fast_hot (freq bench in ``signoff run``,
+       schematic), pending after three recorded attempts.
    * - R8
      - t_os and t_cmp each end on a gate threshold that follows vdd, which
        costs 1.2 to 1.6 % of the period across the supply.
@@ -138,3 +138,68 @@ Second round
      - The freq bench prints ``gap_ns``, the smaller of both gaps at half the
        supply, at 16 and 160 nA.
      - Row gap of the project, at least 5 ns at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut was run longer than its benches, from a supply ramp, and read edge by edge at 16, 48
+and 160 nA at the three corners and their crossings. Every row it met was met again. The cases below
+were found, and the comparator gained an rst input to fix them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At tt the clk pulses at 160 nA were 122 to 201 ns wide and the
+       periods spread by 2 % (0.7 % at 16 nA). The reset lasted until icmp
+       had pulled x back from its undershoot to the clear stack's threshold,
+       and the undershoot changed from edge to edge.
+     - Period not repeatable, 5 to 20 times the jitter of the stretch row.
+     - The comparator takes rst. rst lifts x to vdd through XLIFT and empties
+       the sense path, so trip falls 0.7 to 1.8 ns after rst rises and the
+       reset width is the one-shot's alone.
+     - Project row repeat, 0.016 to 0.032 % (limit 0.1 %), and project row
+       clear, 0.7 to 1.8 ns (limit 10 ns), at every corner (``signoff run``,
+       schematic). The planted fault with a slow XLIFT fails clear.
+   * - F2
+     - At fast_hot and 48 nA, and after a 100 us supply ramp at slow_cold and
+       fast_hot, clk fired a second time 0.5 to 1.6 us after an edge and the
+       phases toggled twice.
+     - A spurious edge reaches the timer and the sampling phases.
+     - As F1: x is held at vdd by rst, and after a trip x is held low by the
+       inverter on x and XHOLD until rst, so no path is armed on a half-way x.
+     - Project row spurious, 0 at every corner (edges bench in ``signoff
+       run``, schematic).
+   * - F3
+     - At fast_hot and 48 nA the one-shot's timing node started each pulse at
+       0.36 V, from the charge held on the ios node.
+     - t_os would move with the layout.
+     - The ios node and the timing node are emptied together for 2.3 to
+       3.3 ns at the start of each pulse, so the timing node starts within
+       14 mV of vss.
+     - The oneshot block bench prints the start voltage at 16, 48 and 160 nA
+       at every corner and at both supply crossings; project row repeat.
+   * - F4
+     - R_on, the mirror's gate capacitance, the iin headroom and the charge
+       of each block were quoted from runs that the project did not keep.
+     - Figures that could not be rerun.
+     - Mirror and ramp block benches and a charge bench with each block on
+       its own supply.
+     - The mirror, ramp and charge benches, named beside each figure in the
+       README, the datasheet and this table.
+   * - F5
+     - Extra charge was 54 to 104 % of C times the swing with one recorded
+       attempt, and the datasheet called the charge beyond the two mirror
+       branches "a few nanoamps".
+     - Stretch row, wrong claim.
+     - Two more attempts (the comparator and one-shot, then the phases),
+       recorded with the charge bench's split by block. The datasheet states
+       the measured current.
+     - Stretch row extra_charge, 47 to 89 % (freq bench in ``signoff run``,
+       schematic), still pending with its best figure.
