@@ -2,9 +2,9 @@
 
 gt_osc is a current-tuned relaxation oscillator for always-on timers on SKY130. The chip sinks a
 control current from iin, and the oscillator runs from 30 kHz at 16 nA to 240 kHz at 160 nA at the
-typical corner. Its own supply current beyond the two copies of the control
-current is a few nanoamps, because the comparator draws current only while the ramp is at its trip
-point and every other gate switches once or twice a period.
+typical corner. It draws 41.9 nA from vdd at 16 nA, of which 9.9 nA flows beyond the two copies of
+the control current (freq bench at tt, schematic). The comparator draws current only while the ramp
+is at its trip point, and every other gate switches once or twice a period.
 
 Every figure on this page comes from the schematic with estimated wire loads, simulated by
 `signoff sim signoff/gt_osc.toml BENCH --corner CORNER`, and the bench of each figure is named. No
@@ -20,8 +20,7 @@ figure is from an extracted layout yet, and none is from the frequency model, wh
 | load on clk, phi1 and phi2 | | 20 | | fF |
 
 The chip's sink on iin must stay saturated with iin at 0.5 V above vss. The mirror's input sits
-0.53 V above vss at 160 nA at slow_cold, in a scratch run of the mirror alone on the schematic that
-is not kept in the project.
+0.53 V above vss at 160 nA at slow_cold (mirror block bench, schematic).
 
 ## Ports
 
@@ -29,7 +28,7 @@ is not kept in the project.
 |---|---|---|
 | vdd, vss | supply | IP supply and ground |
 | iin | input | control current, sunk by the chip |
-| clk | output | one rising edge a period, high for the reset pulse, 0.59 to 1.33 us at 16 nA and 93 to 179 ns at 160 nA over the corners and supply crossings (oneshot block bench, schematic) |
+| clk | output | one rising edge a period, high for the reset pulse, 0.87 to 1.15 us at 16 nA and 113 to 143 ns at 160 nA over the corners and crossings (oneshot block bench, schematic) |
 | phi1, phi2 | outputs | two phases at half the clk frequency. Both are low while clk is high, so the gap between them is the reset pulse |
 
 ## Characteristics
@@ -39,26 +38,30 @@ fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
 | figure | bench | limit | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|---|---|
-| frequency at 16 nA | freq | 20 to 50 | 30.42 | 25.09 | 38.65 | kHz |
-| frequency at 160 nA | freq | | 242.5 | 206.5 | 292.4 | kHz |
-| f(160 nA) / f(16 nA) | freq | 7.0 to 10.0 | 7.97 | 8.23 | 7.56 | |
-| supply current at 16 nA | freq | 100 at tt | 43.5 | 40.5 | 48.4 | nA |
-| charge beyond the two mirror branches, over C times the swing | freq | 50 (stretch) | 72 | 54 | 104 | % |
-| smallest gap between phi1 and phi2 at half the supply | freq | 5 | 194 | 202 | 181 | ns |
-| vc when rst falls at 160 nA | freq | | -3.6 | -1.7 | -4.9 | mV |
-| frequency change from 1.62 to 1.98 V at 27 C | supply | 3 | 0.52 | 1.07 | 0.56 | % |
-| frequency drift from 0 to 70 C | temp | 30 | 14.6 | 14.9 | 15.3 | % |
-| start-up after a 10 us supply ramp, worse of 16 and 160 nA | startup | 5 | 3.88 | 3.67 | 4.01 | periods |
-| start after a 16 nA current arriving 30 us after the supply | startup | 5 | 3.17 | 3.04 | 3.22 | periods |
-| restart from vc at vdd, trip high and rst low | recover | 5 | 0.00 | 0.00 | 0.94 | periods |
-| settling after a step from 16 to 160 nA and back | step | | 3.20 | 2.69 | 4.38 | periods |
-| period sigma over mean, 30 seeds at 16 nA | mismatch | 3 | 1.05 | | | % |
+| frequency at 16 nA | freq | 20 to 50 | 30.65 | 25.34 | 38.94 | kHz |
+| frequency at 160 nA | freq | | 246.1 | 208.9 | 297.1 | kHz |
+| f(160 nA) / f(16 nA) | freq | 7.0 to 10.0 | 8.03 | 8.24 | 7.63 | |
+| supply current at 16 nA | freq | 100 at tt | 41.9 | | | nA |
+| period repeat over the last 8 periods, worse of 16 and 160 nA | freq | 0.1 | 0.016 | 0.020 | 0.032 | % |
+| charge beyond the two mirror branches, over C times the swing | freq | 50 (stretch) | 61 | 47 | 89 | % |
+| smallest gap between phi1 and phi2 at half the supply | freq | 5 | 136 | 157 | 124 | ns |
+| vc when rst falls at 160 nA | freq | | -4.2 | -1.1 | -5.7 | mV |
+| spurious clk edges after a 100 us supply ramp at 48 nA | edges | 0 | 0 | 0 | 0 | |
+| trip falling after rst rises | comparator | 10 | 1.15 | 1.76 | 0.74 | ns |
+| frequency change from 1.62 to 1.98 V at 27 C | supply | 3 | 0.50 | 0.54 | 0.48 | % |
+| frequency drift from 0 to 70 C | temp | 30 | 15.2 | 14.8 | 15.4 | % |
+| start-up after a 10 us supply ramp, worse of 16 and 160 nA | startup | 5 | 3.93 | 3.75 | 4.02 | periods |
+| start after a 16 nA current arriving 30 us after the supply | startup | 5 | 3.19 | 3.03 | 3.28 | periods |
+| restart from vc at vdd, trip high and rst low | recover | 5 | 0.93 | 0.94 | 0.90 | periods |
+| period sigma over mean, 30 seeds at 16 nA | mismatch | 3 | 1.06 | | | % |
 
-The supply current at fast_hot is above the tt figure because the comparator and the one-shot switch
-faster and harder at 1.98 V. The charge beyond the two mirror branches misses its stretch limit. About
-60 fC a period goes into the comparator, 140 fC into the one-shot, 100 fC into the phases and their
-loads, and 65 fC into the mirror's comparator and one-shot copies (a scratch copy of the freq bench at
-tt with each block on its own supply, schematic, not kept in the project).
+Each figure is from `signoff run signoff/gt_osc.toml`, except f160 and vc when rst falls, which are
+from `signoff sim` of the freq bench at each corner. The supply current is bounded at tt only. The
+supply current at fast_hot is higher because the gates switch faster and harder at 1.98 V. The charge
+beyond the two mirror branches misses its stretch limit at tt and fast_hot. The charge bench, with
+each block on its own supply, splits it at tt into 41 fC a period in the mirror's comparator and
+one-shot copies, 61 fC in the comparator, 124 fC in the one-shot with the clk load and about 61 fC in
+the phases with their loads.
 
 ## Frequency against control current
 
