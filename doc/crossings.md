@@ -30,7 +30,9 @@ one-shot that empties its ios and timing nodes together and the phases with the 
 
 Every figure of the freq bench holds its limit at the four crossings. The edges bench at
 slow_cold_high stopped at 220.8 us with ngspice's "Timestep too small", so it gave no count of
-spurious edges there. That case is listed in `signoff/pending` until it runs.
+spurious edges there. A scratch copy of that run with reltol = 1e-4 (not kept in the project) ran
+to the end and counted no spurious edge over 16 periods, with a median period of 14.33 us. The case is
+listed in `signoff/pending` until the committed bench runs there.
 
 ## Blocks
 

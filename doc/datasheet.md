@@ -79,12 +79,13 @@ The waveforms are the last two periods of the freq bench at tt.
 ## Start-up and mode changes
 
 At power-up the mirror's gate node rises with vdd and only the control current pulls it down, so the
-first good period begins 3.1 to 3.3 periods after the supply ramp at 16 nA and 3.7 to 4.0 at 160 nA
+first good period begins 3.7 to 4.0 periods after the supply ramp at the worse of 16 and 160 nA
 (startup bench, schematic). When
-the control current arrives after the supply, the oscillator starts 3.0 to 3.2 periods later. The
-one-shot answers trip's level, so a start with the ramp above the trip restarts at once. After a step
-of the control current from 16 to 160 nA the frequency settles within 2.7 to 4.4 periods, and
-within 1.9 to 2.3 periods after the step back.
+the control current arrives after the supply, the oscillator starts 3.0 to 3.3 periods later. The
+one-shot answers trip's level and the reset clears the comparator, so a start with the ramp above
+the trip restarts within one period (recover bench). After a step of the control current from 16 to
+160 nA the frequency settles within 2.7 to 4.4 periods, and within 1.7 to 2.1 periods after the step
+back (step bench, schematic).
 
 ## Not yet characterised
 
