@@ -7,24 +7,28 @@ RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 CORNER ?= tt
 VDD ?= 1.8
 
-.PHONY: setup demo test pytest signoff sizing plots crossings clean
+.PHONY: setup demo test pytest layout signoff sizing plots crossings clean
 
 # Install the Python package and its test and plot extras
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test,plot]'
 
 # Run the oscillator at one corner, print its figures and plot its waveforms
-demo: setup
+demo: layout
 	signoff sim signoff/gt_osc.toml freq --corner $(CORNER)
 	$(PYTHON) -m gtosc.plot waves build/signoff/gt_osc.sim.freq/spec/freq/$(CORNER) $(VDD) build/gt_osc_$(CORNER).png
 
-# Run the unit tests and every signoff configuration
-test: pytest signoff
+# Run the unit tests, draw the layout and run every signoff configuration
+test: pytest layout signoff
+
+# Draw the five leaf cells and the core into build/gds
+layout: setup
+	$(PYTHON) layout/gt_osc.py build/gds
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@mkdir -p build; status=0; for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
@@ -47,15 +51,17 @@ plots: setup
 	$(PYTHON) -m gtosc.plot waves build/signoff/gt_osc.sim.freq/spec/freq/tt 1.8 doc/waveforms.png
 	$(PYTHON) -m gtosc.plot curve $(foreach corner,tt slow_cold fast_hot,build/signoff/gt_osc.sim.curve_$(corner)/spec/curve/$(corner)) doc/curve.png
 
-# Run the block benches and the freq and edges benches at the four crossings, four at a time
+# Run the block benches and the freq and edges benches at the four crossings, and the freq bench on the
+# drawn core, four at a time
 CROSSING_CORNERS := fast_hot_low slow_cold_high slow_passives_low fast_passives_high
 CROSSING_BENCHES := mirror ramp comparator oneshot phases freq edges
 JOBS ?= 4
-crossings: setup
+crossings: layout
 	@mkdir -p build/crossings
-	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
-	  xargs -P $(JOBS) -L 1 sh -c 'echo "running $$0 at $$1"; signoff sim benches/crossings/crossings.toml $$0 --corner $$1 \
-	    --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1 || echo "FAILED $$0 at $$1"'
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo "crossings $$bench $$corner"; done; \
+	  echo "core freq $$corner"; done | \
+	  xargs -P $(JOBS) -L 1 sh -c 'echo "running $$1 at $$2 ($$0)"; signoff sim benches/crossings/$$0.toml $$1 --corner $$2 \
+	    --out build/crossings/$$0_$$1_$$2 > build/crossings/$$0_$$1_$$2.log 2>&1 || echo "FAILED $$1 at $$2 ($$0)"'
 	@grep -h "^[a-z]* [a-z_]*: " build/crossings/*.log
 
 clean:

@@ -42,7 +42,4 @@ XRSTBN rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 p
 * minimum: lifts x to vdd within a few ns against XMN1, whose gate is still near the trip
 XLIFT x rstb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* estimated wire loads
-Cwx x vss 2f
-Cwtrip trip vss 3f
 .ends gt_comparator

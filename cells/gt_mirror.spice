@@ -25,7 +25,4 @@ XMTCMP icmp iin acmp vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.450 as=1.450 pd=
 * 0.41 to 0.42 at 160 nA (mirror bench, schematic), and its 4 % copy error moves t_os, a few % of the period
 XMOS ios iin vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* estimated wire loads
-Cwg iin vdd 20f
-Cwc ichg vdd 5f
 .ends gt_mirror

@@ -69,13 +69,5 @@ XCLKP clk idle vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.
 * minimum at L = 0.15: discharges clk in under 1 ns
 XCLKN clk idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads
-CTIMING timing vss 2f
-CEMPTY empty vss 1f
-CDONE done vss 1f
-CEXPIRED expired vss 1f
-CIDLE idle vss 1.5f
-CRST rst vss 1f
-CCLK clk vss 1f
 
 .ends gt_oneshot

@@ -84,12 +84,5 @@ XPHI2HOLD phi2 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 * minimum: as its partner
 XPHI2CLEAR phi2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads
-CQ q vss 1f
-CQB qb vss 1f
-CM m vss 0.5f
-CMB mb vss 0.5f
-CPHI1 phi1 vss 2f
-CPHI2 phi2 vss 2f
 
 .ends gt_phases

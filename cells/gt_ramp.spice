@@ -6,7 +6,4 @@ XC vc vss sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
 XMRST vc rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * R_on 2.9 kOhm at slow_cold and 3.4 kOhm at ff, 70 C, 1.62 V; L = 1 keeps the off leakage at 2 pA when hot
 
-* estimated wire loads
-Cwvc vc vss 5f
-Cwrst rst vss 3f
 .ends gt_ramp

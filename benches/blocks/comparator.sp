@@ -51,9 +51,10 @@ set trip16 = $&trip16_mv
 set release16 = $&release16_ns
 
 * three ramps at 160 nA
+* 20 us holds them at slow_cold with the drawn blocks, whose periods reach 5.8 us (freq bench, extracted)
 echo "running 160 nA"
 alter iref dc=160n
-tran 1n 16u 0 0.5n
+tran 1n 20u 0 0.5n
 let half = v(vdd)[0]/2
 meas tran start160 when v(trip)=$&half rise=2 td=0.1u
 meas tran end160 when v(trip)=$&half rise=3 td=0.1u
