@@ -1,4 +1,4 @@
-gt_osc clk edges after a 100 us supply ramp at 48 nA
+gt_osc clk edges after a 100 us supply ramp at 48 and 160 nA
 .include $ROOT/cells/gt_osc.spice
 .include $ROOT/benches/fixture.spice
 
@@ -9,7 +9,8 @@ vbench vbench 0 1.8
 * control current through the bench sink and its enable switch
 * The sink is biased from the start and its output switch ramps with the supply, as in the start-up
 * bench, so the current flows through the whole ramp.
-iref vbench ref dc 48n
+.param control=48n
+iref vbench ref dc {control}
 xsink sink ref 0 gt_sink
 xenable iin enable sink 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 venable enable 0 pwl(0 0 1u 0 101u 1.8)
@@ -22,8 +23,12 @@ cphi2 phi2 0 20f
 
 .save v(clk) v(vdd)
 
+* integration
+* Set the options in the netlist. ngspice's reset reloads the circuit and drops what the option
+* command set, so the 160 nA run would fall back to the trapezoidal rule at reltol 1e-3.
+.option method=gear reltol=1e-4
+
 .control
-option method=gear
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -37,5 +42,15 @@ tran 10n 370u 0 2n
 let clk = v(clk)
 let supply = v(vdd)
 wrdata edges.txt clk supply
+
+* ramp again at 160 nA
+* The 109 us after the ramp hold 22 periods at slow_cold (4.79 us, freq bench, schematic), so 16
+* settled ones follow up to 6 of start-up.
+alterparam control=160n
+reset
+tran 1n 210u 0 1n
+let clk = v(clk)
+let supply = v(vdd)
+wrdata edges160.txt clk supply
 .endc
 .end

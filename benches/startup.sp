@@ -25,8 +25,12 @@ cphi2 phi2 0 20f
 
 .save v(clk) v(vdd) v(enable)
 
+* integration
+* Set the method in the netlist. ngspice's reset reloads the circuit and drops what the option
+* command set, so the later runs would fall back to the trapezoidal rule.
+.option method=gear
+
 .control
-option method=gear
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -163,16 +163,28 @@ def recover(folder, vdd):
         return [("recover_periods", measure.start_periods(waves["time"], waves["clk"], waves["supply"], vdd))]
 
 
-def edges(folder, vdd):
-    name = "edges.txt"
+def _spurious(folder, name, vdd):
     waves = _load(folder, name, ["clk", "supply"])
     with _about(name):
-        short_periods, short_pulses, median = measure.spurious_edges(waves["time"], waves["clk"], waves["supply"], vdd, EDGES_COUNT)
+        return waves, measure.spurious_edges(waves["time"], waves["clk"], waves["supply"], vdd, EDGES_COUNT)
+
+
+def edges(folder, vdd):
+    _, (low_periods, low_pulses, median) = _spurious(folder, "edges.txt", vdd)
+    high, (high_periods, high_pulses, _) = _spurious(folder, "edges160.txt", vdd)
+
+    # Measure the repeat of the 160 nA run
+    with _about("edges160.txt"):
+        repeat = measure.repeat_pct(high["time"], high["clk"], vdd, SETTLED_COUNT)
+
+    short_periods = low_periods + high_periods
+    short_pulses = low_pulses + high_pulses
     return [
         ("spurious", short_periods + short_pulses),
         ("short_periods", short_periods),
         ("short_pulses", short_pulses),
         ("median_period_us", 1e6 * median),
+        ("ramp_repeat_pct", repeat),
     ]
 
 

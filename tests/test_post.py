@@ -280,7 +280,8 @@ def test_startup_rejects_missing_supply_column(tmp_path, call):
 # Edges bench
 
 
-def write_edges(folder, **options):
+def write_edges(folder, high_periods=None, high_options=None, **options):
+    signals.write(folder / "edges160.txt", signals.ramp_train(high_periods or [T160] * 20, VDD, first_edge=103e-6, **(high_options or {})))
     return signals.write(folder / "edges.txt", signals.ramp_train([10e-6] * 20, VDD, first_edge=63e-6, **options))
 
 
@@ -298,27 +299,66 @@ def test_edges_known_answers(tmp_path, options, short_periods, short_pulses):
     write_edges(tmp_path, **options)
     result = run("edges", tmp_path)
     assert "reading edges.txt" in result.stdout
+    assert "reading edges160.txt" in result.stdout
     found = figures(result)
     assert found["short_periods"] == short_periods
     assert found["short_pulses"] == short_pulses
     assert found["spurious"] == short_periods + short_pulses
     assert found["median_period_us"] == pytest.approx(10.0, rel=1e-6)
+    assert found["ramp_repeat_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "high_options, short_periods, short_pulses",
+    [
+        ({"doubles": {5: (0.8e-6, 0.1e-6)}}, 1, 1),
+        ({"widths": {3: 0.1e-6, 9: 0.2e-6}}, 0, 2),
+    ],
+)
+def test_edges_counts_both_runs(tmp_path, high_options, short_periods, short_pulses):
+    write_edges(tmp_path, high_options=high_options, widths={10: 0.1e-6})
+    found = figures(run("edges", tmp_path))
+    assert found["short_periods"] == short_periods
+    assert found["short_pulses"] == short_pulses + 1
+    assert found["spurious"] == short_periods + short_pulses + 1
+
+
+def test_edges_repeat_takes_last_eight_periods_at_160na(tmp_path):
+    # A slow period early in the run is outside the last eight and is not counted
+    periods = [T160] * 20
+    periods[3] = 1.01 * T160
+    periods[14] = 1.001 * T160
+    write_edges(tmp_path, high_periods=periods)
+    found = figures(run("edges", tmp_path))
+    last = periods[-8:]
+    assert found["ramp_repeat_pct"] == pytest.approx(100 * (max(last) - min(last)) / np.mean(last), rel=1e-4)
+    assert found["ramp_repeat_pct"] == pytest.approx(0.09999, rel=1e-3)
+    assert found["spurious"] == 0
 
 
 def test_edges_rejects_garbled_file(tmp_path, call):
     signals.garble(write_edges(tmp_path))
     fails(call("edges", tmp_path), "edges.txt", "holds 2 values for 3 columns")
+    write_edges(tmp_path)
+    signals.garble(tmp_path / "edges160.txt")
+    fails(call("edges", tmp_path), "edges160.txt", "holds 2 values for 3 columns")
 
 
 def test_edges_rejects_short_run(tmp_path, call):
+    write_edges(tmp_path)
     signals.write(tmp_path / "edges.txt", signals.ramp_train([10e-6] * 19, VDD, first_edge=63e-6))
     fails(call("edges", tmp_path), "edges.txt", "15 whole periods after the supply ramp and 16 are needed")
+    write_edges(tmp_path, high_periods=[T160] * 15)
+    fails(call("edges", tmp_path), "edges160.txt", "15 whole periods after the supply ramp and 16 are needed")
 
 
 def test_edges_rejects_missing_file_or_column(tmp_path, call):
     fails(call("edges", tmp_path), "edges.txt", "file not found")
-    signals.write(tmp_path / "edges.txt", signals.clock(signals.edges_from(1e-6, [10e-6] * 20)))
-    fails(call("edges", tmp_path), "edges.txt", "missing column supply")
+    write_edges(tmp_path)
+    (tmp_path / "edges160.txt").unlink()
+    fails(call("edges", tmp_path), "edges160.txt", "file not found")
+    signals.write(tmp_path / "edges160.txt", signals.clock(signals.edges_from(1e-6, [T160] * 20)))
+    fails(call("edges", tmp_path), "edges160.txt", "missing column supply")
 
 
 # Step bench
