@@ -24,15 +24,17 @@ one-shot that empties its ios and timing nodes together and the phases with the 
 | crossing | f16 (kHz) | ratio | idd16 (nA) | good periods | repeat (%) | gap (ns) | vc at the end of rst (mV) | spurious edges |
 |---|---|---|---|---|---|---|---|---|
 | fast_hot_low | 38.84 | 7.63 | 44.1 | 8 | 0.030 | 122 | -4.1 | 0 |
-| slow_cold_high | 25.48 | 8.26 | 42.2 | 8 | 0.013 | 144 | -3.9 | no figure: the run stopped |
+| slow_cold_high | 25.48 | 8.26 | 42.2 | 8 | 0.013 | 144 | -3.9 | 0, from the later run below |
 | slow_passives_low | 31.33 | 8.21 | 41.5 | 8 | 0.023 | 159 | -0.9 | 0 |
 | fast_passives_high | 31.74 | 7.64 | 44.6 | 8 | 0.027 | 124 | -4.4 | 0 |
 
 Every figure of the freq bench holds its limit at the four crossings. The edges bench at
 slow_cold_high stopped at 220.8 us with ngspice's "Timestep too small", so it gave no count of
-spurious edges there. A scratch copy of that run with reltol = 1e-4 (not kept in the project) ran
-to the end and counted no spurious edge over 16 periods, with a median period of 14.33 us. The case is
-listed in `signoff/pending` until the committed bench runs there.
+spurious edges there. The edges bench now runs at reltol = 1e-4 and adds a 160 nA run from a second
+supply ramp. At slow_cold_high it runs to the end and counts no spurious edge over 16 periods at 48 and
+160 nA, with a median period of 14.33 us at 48 nA and a repeat of 0.005 % over the last 8 periods at
+160 nA (`signoff sim benches/crossings/crossings.toml edges --corner slow_cold_high`, schematic). The
+other crossings have not been run again with this bench.
 
 ## Blocks
 
