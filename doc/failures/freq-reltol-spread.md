@@ -25,5 +25,6 @@ marks a race, and the race was in the phases (see the note on the phases' write 
 ## Fix
 
 The freq bench runs at reltol = 1e-4, which took no longer in this circuit (102 s against 106 s).
-The phases were mended in the circuit, and the long run from a supply ramp that checks every edge
-runs at the default tolerance.
+The phases were mended in the circuit. The edges bench, which checks every edge after a supply ramp,
+runs at reltol = 1e-4 as well, set in its netlist because its second run follows a reset (see the
+note on reset dropping the gear rule).
