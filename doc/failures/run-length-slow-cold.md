@@ -10,3 +10,7 @@ the lower limit of 20 kHz in the freq bench and for 24 kHz in the other two.
 Later the freq bench measures its frequencies and the period repeat over the last 8 periods, so its
 runs are 540 us at 16 nA and 66 us at 160 nA: 12 whole periods at slow_cold, 4 for start-up and the 8
 that are measured.
+
+With the blocks drawn, the 160 nA period at slow_cold grew to 5.8 us, and the comparator block
+bench's 16 us run at 160 nA no longer held its third trip, so its measure end160 found nothing. That
+run is now 20 us long.
