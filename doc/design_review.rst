@@ -129,9 +129,10 @@ Second round
      - Rows specified as extracted are judged on leaf cells extracted one by
        one, without the wiring between blocks.
      - Rows could pass while the drawn core misses them.
-     - The drawn core is to carry the freq bench in its own configuration,
-       with f16, ratio, idd16 and extra charge held there.
-     - Pending until the core is drawn.
+     - The drawn core carries the freq bench in its own configuration, with
+       f16, ratio and idd16 held there and extra charge printed.
+     - ``signoff/gt_osc_core.toml``: DRC, LVS and the function, f16, ratio
+       and idd16 rows on the whole extracted core at every corner.
    * - S3
      - The 5 ns gap between phi1 and phi2 is promised but never measured.
      - Sampling charge lost in the interface.
@@ -203,3 +204,44 @@ were found, and the comparator gained an rst input to fix them.
        the measured current.
      - Stretch row extra_charge, 47 to 89 % (freq bench in ``signoff run``,
        schematic), still pending with its best figure.
+
+Review of the drawn core
+------------------------
+
+The leaves were drawn by ``layout/gt_osc.py`` and every locked row was run again with each leaf
+extracted, and on the whole extracted core in its own configuration. The cases below were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The phases' master node m, floating through the reset pulse, was
+       pulled from 1.31 to 0.70 V by its neighbours' tracks as rst rose, so
+       the slave took the same state on every pulse at 160 nA.
+     - phi1 stops, dead clock for the sampling phases.
+     - The channel's bottom tracks are ordered, so m and mb each lie beside a
+       rail and the largest coupling of m to a moving net is under 1 fF.
+     - Rows function and ratio on the extracted leaves and core at every
+       corner, and the edges bench's toggle counts.
+   * - D2
+     - Wiring of 4 to 21 fF on every logic net against 0.5 to 5 fF estimated.
+       t_os at 16 nA doubled and the one-shot's and the phases' own charge
+       grew four to five times.
+     - Lower frequency at slow_cold, extra charge two to four times the
+       stretch row.
+     - Devices reordered so that timing, done and x are short. f16 keeps
+       6.7 % above its lower limit at slow_cold on the extracted core.
+     - Row f16 on the extracted core. The stretch row extra_charge stays
+       pending with its best figure.
+   * - D3
+     - The drawn core takes 7354 um2 against the 6400 um2 budget.
+     - Area over budget by 15 %.
+     - None yet. The matched mirror row, 94 um by 33 um, sets the width.
+     - ``gt_osc.area_um2`` from the LVS check of the core; listed in
+       ``signoff/pending``.
