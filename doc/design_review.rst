@@ -227,8 +227,8 @@ extracted, and on the whole extracted core in its own configuration. The cases b
      - phi1 stops, dead clock for the sampling phases.
      - The channel's bottom tracks are ordered, so m and mb each lie beside a
        rail and the largest coupling of m to a moving net is under 1 fF.
-     - Rows function and ratio on the extracted leaves and core at every
-       corner, and the edges bench's toggle counts.
+     - Row function on the extracted leaves and on the extracted core at
+       every corner, whose good periods read both phases.
    * - D2
      - Wiring of 4 to 21 fF on every logic net against 0.5 to 5 fF estimated.
        t_os at 16 nA doubled and the one-shot's and the phases' own charge
