@@ -36,19 +36,19 @@ option numdgt=9
 * run through the ramp and 16 periods beyond
 * Cap the step at 2 ns. A 10 ns step can take trip, rst and the toggle's feedback in one
 * step, and the toggle then resolves to the wrong state.
-* The 270 us after the ramp hold 18 periods at slow_cold (14.6 us, this bench, schematic), two more
-* than are counted.
-tran 10n 370u 0 2n
+* The 359 us after the ramp hold about 21 periods at slow_cold (near 16.6 us with the blocks drawn,
+* edges bench at tt and freq bench at slow_cold, extracted), so 16 follow up to 5 of start-up.
+tran 10n 460u 0 2n
 let clk = v(clk)
 let supply = v(vdd)
 wrdata edges.txt clk supply
 
 * ramp again at 160 nA
-* The 109 us after the ramp hold 22 periods at slow_cold (4.79 us, freq bench, schematic), so 16
-* settled ones follow up to 6 of start-up.
+* The 139 us after the ramp hold 23 periods at slow_cold (5.9 us on the extracted core, freq bench),
+* so 16 settled ones follow up to 7 of start-up.
 alterparam control=160n
 reset
-tran 1n 210u 0 1n
+tran 1n 240u 0 1n
 let clk = v(clk)
 let supply = v(vdd)
 wrdata edges160.txt clk supply

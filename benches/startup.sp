@@ -52,10 +52,12 @@ let supply = v(vdd)
 wrdata startup160.txt clk supply
 
 * current arriving 30 us after the supply
+* 420 us holds the start and two settled periods at slow_cold, where a period takes 45 us with the
+* blocks drawn (freq bench, extracted)
 alterparam control=16n
 alterparam late=1
 reset
-tran 10n 330u 0 2n
+tran 10n 420u 0 2n
 let clk = v(clk)
 let supply = v(enable)
 wrdata startlate16.txt clk supply

@@ -14,3 +14,7 @@ that are measured.
 With the blocks drawn, the 160 nA period at slow_cold grew to 5.8 us, and the comparator block
 bench's 16 us run at 160 nA no longer held its third trip, so its measure end160 found nothing. That
 run is now 20 us long.
+
+The same lower frequency left the edges bench at slow_cold one period short of its 16 at 48 nA, and
+the start-up bench's late-current run one whole period short. The edges bench runs 460 us at 48 nA
+and 240 us at 160 nA, and the late-current run 420 us.
