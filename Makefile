@@ -42,14 +42,15 @@ signoff: layout
 sizing:
 	$(PYTHON) sizing/gmid.py
 
-# Redraw the committed plots from fresh schematic runs
-plots: setup
+# Redraw the committed plots from fresh runs with the leaves extracted, and the drawn core from its GDS
+plots: layout
 	signoff sim signoff/gt_osc.toml freq --corner tt
 	for corner in tt slow_cold fast_hot; do \
 	  signoff sim signoff/gt_osc.toml curve --corner $$corner --out build/signoff/gt_osc.sim.curve_$$corner || exit 1; \
 	done
 	$(PYTHON) -m gtosc.plot waves build/signoff/gt_osc.sim.freq/spec/freq/tt 1.8 doc/waveforms.png
 	$(PYTHON) -m gtosc.plot curve $(foreach corner,tt slow_cold fast_hot,build/signoff/gt_osc.sim.curve_$(corner)/spec/curve/$(corner)) doc/curve.png
+	$(PYTHON) layout/plot.py build/gds/gt_osc.gds doc/layout.png
 
 # Run the block benches and the freq and edges benches at the four crossings, and the freq bench on the
 # drawn core, four at a time

@@ -6,9 +6,9 @@ the gate of an NMOS whose drain meets a second copy of the current, so the compa
 only while the ramp is near its trip point. A regenerative path from that drain back onto itself
 snaps the edge, a one-shot starved by a third copy empties the capacitor, and the reset pulse clears
 the comparator, so every ramp starts from the same state. A toggle turns the pulse train into two
-non-overlapping phases. At 16 nA of control current it runs near 30 kHz and draws about 42 nA from
-vdd in all (freq bench at tt, schematic), and its frequency follows the control current from 16 to
-160 nA.
+non-overlapping phases. At 16 nA of control current it runs near 25 kHz and draws about 56 nA from
+vdd in all (freq bench at tt on the extracted core), and its frequency follows the control current
+from 16 to 160 nA.
 
 ## Block diagram
 
@@ -39,39 +39,67 @@ Every output is specified with a 20 fF load.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. The rows of the specification
-and of the project come from `signoff run signoff/gt_osc.toml`, and f160, vc at the end of rst and
-the settling figure from `signoff sim signoff/gt_osc.toml BENCH --corner CORNER` on the bench named in
-the table. The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and
-fast_hot (ff, 1.98 V, 70 C, passives low). The core is not drawn yet, so no figure is from an
-extracted layout.
+The core is drawn by `layout/gt_osc.py` and passes the kit's DRC (Magic and KLayout) with no violation
+and netgen's LVS with a match, for each leaf cell and for the whole core. Every locked row of
+`signoff/gt_osc.toml` is judged with each leaf cell extracted from its GDS, and `signoff/gt_osc_core.toml`
+holds function, f16, ratio and idd16 on the whole extracted core, wiring between the blocks included.
+The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff,
+1.98 V, 70 C, passives low).
+
+Each figure below is from `signoff sim CONFIG BENCH --corner CORNER --out build/runs/...` on the
+bench named in the table, one corner a run, on the final drawing. "Extracted" is the leaves extracted
+(`signoff/gt_osc.toml`). The schematic figure follows in parentheses, from the same bench on the
+schematic with its estimated wire loads, in the runs made before the drawing.
 
 | figure | bench | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| frequency at 16 nA (kHz) | freq | 20 to 50 | 30.65 | 25.34 | 38.94 |
-| frequency at 160 nA (kHz) | freq | | 246.1 | 208.9 | 297.1 |
-| ratio f(160 nA) / f(16 nA) | freq | 7.0 to 10.0 | 8.03 | 8.24 | 7.63 |
-| supply current at 16 nA (nA) | freq | 100 at tt | 41.9 | | |
+| frequency at 16 nA (kHz) | freq | 20 to 50 | 26.55 (30.67) | 22.40 (25.36) | 32.89 (38.96) |
+| frequency at 160 nA (kHz) | freq | | 213.2 (246.1) | 182.7 (208.9) | 252.3 (297.1) |
+| ratio f(160 nA) / f(16 nA) | freq | 7.0 to 10.0 | 8.03 (8.03) | 8.16 (8.24) | 7.67 (7.63) |
+| supply current at 16 nA (nA) | freq | 100 at tt | 54.6 (42.5) | | |
 | good periods of 8 | freq | 8 | 8 | 8 | 8 |
-| period repeat, last 8 periods, worse of 16 and 160 nA (%) | freq | 0.1 | 0.016 | 0.020 | 0.032 |
-| smallest phase gap (ns) | freq | 5 | 136 | 157 | 124 |
-| vc at the end of rst, 160 nA (mV) | freq | | -4.2 | -1.1 | -5.7 |
-| charge beyond the two mirror branches (% of C times the swing) | freq | 50, stretch | 61 | 47 | 89 |
-| spurious clk edges after a 100 us ramp at 48 nA | edges | 0 | 0 | 0 | 0 |
-| trip falling after rst rises (ns) | comparator | 10 | 1.15 | 1.76 | 0.74 |
-| supply shift 1.62 to 1.98 V at 27 C (%) | supply | 3 | 0.50 | 0.54 | 0.48 |
-| drift 0 to 70 C (%) | temp | 30 | 15.2 | 14.8 | 15.4 |
-| start-up after a 10 us ramp, worse of 16 and 160 nA (periods) | startup | 5 | 3.93 | 3.75 | 4.02 |
-| start after a late 16 nA current (periods) | startup | 5 | 3.19 | 3.03 | 3.28 |
-| restart with vc at vdd, trip high, rst low (periods) | recover | 5 | 0.93 | 0.94 | 0.90 |
-| period sigma over mean, 30 seeds at 16 nA (%) | mismatch | 3 | 1.06 | | |
+| period repeat, last 8 periods, worse of 16 and 160 nA (%) | freq | 0.1 | 0.004 (0.021) | 0.009 (0.017) | 0.020 (0.044) |
+| smallest phase gap (ns) | freq | 5 | 340 (135) | 421 (160) | 319 (123) |
+| vc at the end of rst, 160 nA (mV) | freq | | -5.1 (-4.2) | 0.3 (-1.1) | -8.3 (-5.7) |
+| charge beyond the two mirror branches (% of C times the swing) | freq | 50, stretch | 148 (65) | 114 (49) | 211 (95) |
+| spurious clk edges after a 100 us ramp at 48 and 160 nA | edges | 0 | 0 | 0 | 0 |
+| period repeat at 160 nA after a 100 us ramp (%) | edges | 0.1 | 0.009 (0.023) | 0.006 (0.022) | 0.017 (0.043) |
+| trip falling after rst rises (ns) | comparator | 10 | 3.95 (1.15) | 5.98 (1.76) | 2.52 (0.74) |
+| supply shift 1.62 to 1.98 V at 27 C (%) | supply | 3 | 0.62 (0.50) | 0.31 (0.54) | 0.51 (0.48) |
+| drift 0 to 70 C (%) | temp | 30 | 13.5 (15.2) | 13.5 (14.8) | 13.8 (15.4) |
+| start-up after a 10 us ramp, worse of 16 and 160 nA (periods) | startup | 5 | 3.48 (3.91) | 3.37 (3.74) | 3.50 (4.01) |
+| start after a late 16 nA current (periods) | startup | 5 | 2.85 (3.18) | 2.82 (3.06) | 2.91 (3.27) |
+| restart with vc at vdd, trip high, rst low (periods) | recover | 5 | 0.90 (0.93) | 0.92 (0.94) | 0.89 (0.90) |
+| period sigma over mean, 30 seeds at 16 nA (%) | mismatch | 3 | 0.87 (1.06) | | |
 
-The supply current is bounded at tt only, so the freq bench's figure at the other corners is not
-listed. The charge beyond the two mirror branches misses its stretch row at tt and fast_hot after
-three recorded attempts. The charge bench, with each block on its own supply, splits it at tt into
-41 fC a period in the mirror's comparator and one-shot copies, 61 fC in the comparator, 124 fC in the
-one-shot with the clk load and about 61 fC in the phases with their loads. The open items are listed
-in `signoff/pending`, and the datasheet is in `doc/datasheet.md`.
+On the whole extracted core (`signoff/gt_osc_core.toml`, freq bench):
+
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| frequency at 16 nA (kHz) | 20 to 50 | 25.05 | 21.33 | 30.65 |
+| frequency at 160 nA (kHz) | | 201.1 | 173.3 | 235.6 |
+| ratio f(160 nA) / f(16 nA) | 7.0 to 10.0 | 8.03 | 8.12 | 7.69 |
+| supply current at 16 nA (nA) | 100 at tt | 56.0 | | |
+| good periods of 8 | 8 | 8 | 8 | 8 |
+| charge beyond the two mirror branches (%) | 50, stretch | 159 | 124 | 224 |
+| core area (um2) | 6400, budget of the architecture | 7354 | | |
+
+The wiring adds 4 to 21 fF to every logic net, several times the schematic's estimates. The one-shot
+times about 1.7 times longer and vc carries more wiring, so the frequency falls by 12 to 16 % from
+the schematic on the leaves and by 16 to 21 % on the core, and f16 keeps 6.7 % above its lower limit
+at slow_cold on the core. The charge
+beyond the two mirror branches grows two to three times and misses its stretch row at every corner.
+The core's area, 7354 um2 (`gt_osc.area_um2` from the LVS check), is 15 % over the budget, and the
+matched mirror row alone is 94 um by 33 um. The supply current is bounded at tt only, so the freq
+bench's figure at the other corners is not listed. Runs at the four crossings of the corners are in
+`doc/crossings.md`, the open items in `signoff/pending`, and the datasheet in `doc/datasheet.md`.
+
+![drawn core](doc/layout.png)
+
+The plot is drawn from the GDS by `python3 layout/plot.py build/gds/gt_osc.gds doc/layout.png`, after
+`make layout`. The MIM stands at the lower left with the reset switch under it, the comparator,
+one-shot and phases are stacked to its right, and the mirror's matched row and its cascode row lie on
+top. Each port leaves its cell on a met2 track and joins the other cells on a met3 spine at the right.
 
 ## Using it
 
@@ -84,23 +112,26 @@ To simulate the oscillator at the typical corner, print its frequency and supply
 
     make demo
 
-To run the unit tests and every signoff configuration, which is what CI runs:
+To run the unit tests, draw the layout and run every signoff configuration, which is what CI runs:
 
     make test
 
-Both commands install the Python package (`gtosc`, with numpy, pytest and matplotlib) first.
-`make demo CORNER=fast_hot VDD=1.98` runs another corner. `make crossings` runs the block benches and
-the freq and edges benches at the four crossings of the corners, outside CI, and its results are
-recorded in `doc/crossings.md`.
+Both commands install the Python package (`gtosc`, with numpy, gdstk, pytest and matplotlib) and
+write the GDS of the five leaf cells and the core to `build/gds/` with `make layout` first. The GDS
+is never committed. `make demo CORNER=fast_hot VDD=1.98` runs another corner. `make crossings` runs
+the block benches and the freq and edges benches at the four crossings of the corners, and the freq
+bench on the extracted core there, outside CI, and its results are recorded in `doc/crossings.md`.
+`make plots` redraws the committed plots.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block, and gt_osc.spice, which only wires them |
+| cells/ | one SPICE subcircuit per block, gt_osc.spice, which only wires them, and gt_osc_core.spice, which includes them all for the drawn core |
+| layout/ | the gdstk script that draws the leaf cells and the core, and the plot of a drawn cell |
 | benches/ | ngspice decks of the whole oscillator, the bench's current sink, and block benches in blocks/ |
 | gtosc/ | waveform reading and measurement code called by the benches' post scripts, and the plot |
 | sizing/ | scripts that sweep the PDK's devices for gm/ID, current density and delay |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configurations of the leaves and of the drawn core, and the pending list |
 | tests/ | pytest cases with signals written by the tests, and the planted faults |
 | doc/ | datasheet, design review table and notes on each design failure |

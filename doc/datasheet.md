@@ -1,14 +1,17 @@
 # gt_osc datasheet
 
 gt_osc is a current-tuned relaxation oscillator for always-on timers on SKY130. The chip sinks a
-control current from iin, and the oscillator runs from 30 kHz at 16 nA to 240 kHz at 160 nA at the
-typical corner. It draws 41.9 nA from vdd at 16 nA, of which 9.9 nA flows beyond the two copies of
-the control current (freq bench at tt, schematic). The comparator draws current only while the ramp
-is at its trip point, and every other gate switches once or twice a period.
+control current from iin, and the oscillator runs from 25 kHz at 16 nA to 200 kHz at 160 nA at the
+typical corner. It draws 56.0 nA from vdd at 16 nA, of which 24 nA flows beyond the two copies of
+the control current (freq bench at tt, extracted core). The comparator draws current only while the
+ramp is at its trip point, and every other gate switches once or twice a period.
 
-Every figure on this page comes from the schematic with estimated wire loads, simulated by
-`signoff sim signoff/gt_osc.toml BENCH --corner CORNER`, and the bench of each figure is named. No
-figure is from an extracted layout yet, and none is from the frequency model, which is not built yet.
+The core is drawn, and every figure on this page names its bench, run by `signoff sim CONFIG BENCH
+--corner CORNER`, and its netlist. "Extracted" figures come from `signoff/gt_osc.toml` with each leaf
+cell extracted from its GDS, and "extracted core" figures from `signoff/gt_osc_core.toml`, where the
+whole core, wiring between the blocks included, is one extracted netlist. Schematic figures, with
+the estimated wire loads of the schematics, are given in parentheses where they help to read the
+drawing's effect. No figure is from the frequency model, which is not built yet.
 
 ## Operating conditions
 
@@ -19,16 +22,13 @@ figure is from an extracted layout yet, and none is from the frequency model, wh
 | control current into iin | 16 | 16 | 160 | nA |
 | load on clk, phi1 and phi2 | | 20 | | fF |
 
-The chip's sink on iin must stay saturated with iin at 0.5 V above vss. The mirror's input sits
-0.53 V above vss at 160 nA at slow_cold (mirror block bench, schematic).
-
 ## Ports
 
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | IP supply and ground |
 | iin | input | control current, sunk by the chip |
-| clk | output | one rising edge a period, high for the reset pulse, 0.87 to 1.15 us at 16 nA and 113 to 143 ns at 160 nA over the corners and crossings (oneshot block bench, schematic) |
+| clk | output | one rising edge a period, high for the reset pulse, 1.54 to 1.96 us at 16 nA and 199 to 267 ns at 160 nA over the crossings (oneshot block bench, extracted) |
 | phi1, phi2 | outputs | two phases at half the clk frequency. Both are low while clk is high, so the gap between them is the reset pulse |
 
 ## Characteristics
@@ -38,56 +38,81 @@ fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
 | figure | bench | limit | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|---|---|
-| frequency at 16 nA | freq | 20 to 50 | 30.65 | 25.34 | 38.94 | kHz |
-| frequency at 160 nA | freq | | 246.1 | 208.9 | 297.1 | kHz |
-| f(160 nA) / f(16 nA) | freq | 7.0 to 10.0 | 8.03 | 8.24 | 7.63 | |
-| supply current at 16 nA | freq | 100 at tt | 41.9 | | | nA |
-| period repeat over the last 8 periods, worse of 16 and 160 nA | freq | 0.1 | 0.016 | 0.020 | 0.032 | % |
-| charge beyond the two mirror branches, over C times the swing | freq | 50 (stretch) | 61 | 47 | 89 | % |
-| smallest gap between phi1 and phi2 at half the supply | freq | 5 | 136 | 157 | 124 | ns |
-| vc when rst falls at 160 nA | freq | | -4.2 | -1.1 | -5.7 | mV |
-| spurious clk edges after a 100 us supply ramp at 48 nA | edges | 0 | 0 | 0 | 0 | |
-| trip falling after rst rises | comparator | 10 | 1.15 | 1.76 | 0.74 | ns |
-| frequency change from 1.62 to 1.98 V at 27 C | supply | 3 | 0.50 | 0.54 | 0.48 | % |
-| frequency drift from 0 to 70 C | temp | 30 | 15.2 | 14.8 | 15.4 | % |
-| start-up after a 10 us supply ramp, worse of 16 and 160 nA | startup | 5 | 3.93 | 3.75 | 4.02 | periods |
-| start after a 16 nA current arriving 30 us after the supply | startup | 5 | 3.19 | 3.03 | 3.28 | periods |
-| restart from vc at vdd, trip high and rst low | recover | 5 | 0.93 | 0.94 | 0.90 | periods |
-| period sigma over mean, 30 seeds at 16 nA | mismatch | 3 | 1.06 | | | % |
+| frequency at 16 nA, extracted core | freq | 20 to 50 | 25.05 | 21.33 | 30.65 | kHz |
+| frequency at 16 nA, extracted (schematic) | freq | 20 to 50 | 26.55 (30.67) | 22.40 (25.36) | 32.89 (38.96) | kHz |
+| frequency at 160 nA, extracted core | freq | | 201.1 | 173.3 | 235.6 | kHz |
+| f(160 nA) / f(16 nA), extracted core | freq | 7.0 to 10.0 | 8.03 | 8.12 | 7.69 | |
+| f(160 nA) / f(16 nA), extracted (schematic) | freq | 7.0 to 10.0 | 8.03 (8.03) | 8.16 (8.24) | 7.67 (7.63) | |
+| supply current at 16 nA, extracted core | freq | 100 at tt | 56.0 | | | nA |
+| supply current at 16 nA, extracted (schematic) | freq | 100 at tt | 54.6 (42.5) | | | nA |
+| period repeat over the last 8 periods, worse of 16 and 160 nA, extracted | freq | 0.1 | 0.004 | 0.009 | 0.020 | % |
+| charge beyond the two mirror branches, over C times the swing, extracted core | freq | 50 (stretch) | 159 | 124 | 224 | % |
+| smallest gap between phi1 and phi2 at half the supply, extracted | freq | 5 | 340 | 421 | 319 | ns |
+| vc when rst falls at 160 nA, extracted | freq | | -5.1 | 0.3 | -8.3 | mV |
+| spurious clk edges after a 100 us supply ramp at 48 and 160 nA, extracted | edges | 0 | 0 | 0 | 0 | |
+| period repeat at 160 nA after a 100 us supply ramp, extracted | edges | 0.1 | 0.009 | 0.006 | 0.017 | % |
+| trip falling after rst rises, extracted | comparator | 10 | 3.95 | 5.98 | 2.52 | ns |
+| frequency change from 1.62 to 1.98 V at 27 C, extracted | supply | 3 | 0.62 | 0.31 | 0.51 | % |
+| frequency drift from 0 to 70 C, extracted | temp | 30 | 13.5 | 13.5 | 13.8 | % |
+| start-up after a 10 us supply ramp, worse of 16 and 160 nA, extracted | startup | 5 | 3.48 | 3.37 | 3.50 | periods |
+| start after a 16 nA current arriving 30 us after the supply, extracted | startup | 5 | 2.85 | 2.82 | 2.91 | periods |
+| restart from vc at vdd, trip high and rst low, extracted | recover | 5 | 0.90 | 0.92 | 0.89 | periods |
+| period sigma over mean, 30 seeds at 16 nA, extracted | mismatch | 3 | 0.87 | | | % |
 
-Each figure is from `signoff run signoff/gt_osc.toml`, except f160 and vc when rst falls, which are
-from `signoff sim` of the freq bench at each corner. The supply current is bounded at tt only. The
-supply current at fast_hot is higher because the gates switch faster and harder at 1.98 V. The charge
-beyond the two mirror branches misses its stretch limit at tt and fast_hot. The charge bench, with
-each block on its own supply, splits it at tt into 41 fC a period in the mirror's comparator and
-one-shot copies, 61 fC in the comparator, 124 fC in the one-shot with the clk load and about 61 fC in
-the phases with their loads.
+The supply current is bounded at tt only. The drawn wiring adds 4 to 21 fF to every logic net, so
+the one-shot times about 1.7 times longer than on the schematic, the frequency is 12 to 21 % lower and
+the supply current about 12 nA higher at 16 nA. The charge beyond the two mirror branches misses its
+stretch limit at every corner. The charge bench, with each block on its own supply, splits it at tt
+into 74 fC a period in the mirror's comparator and one-shot copies, 189 fC in the comparator, 357 fC in
+the one-shot with the clk load and 201 fC in the phases with their loads, 821 fC in all (extracted).
 
 ## Frequency against control current
 
 ![frequency against control current](curve.png)
 
-The curve comes from the curve bench at each corner. The frequency rises a little slower than the
+The curve comes from the curve bench at each corner, extracted. The frequency rises a little slower than the
 current, because the comparator's trip rises by 103 to 127 mV over the decade (comparator block bench).
 
 ## Waveforms
 
 ![waveforms at 16 and 160 nA](waveforms.png)
 
-The waveforms are the last two periods of the freq bench at tt.
+The waveforms are the last two periods of the freq bench at tt, extracted.
 
 ## Start-up and mode changes
 
 At power-up the mirror's gate node rises with vdd and only the control current pulls it down, so the
-first good period begins 3.7 to 4.0 periods after the supply ramp at the worse of 16 and 160 nA
-(startup bench, schematic). When
-the control current arrives after the supply, the oscillator starts 3.0 to 3.3 periods later. The
-one-shot answers trip's level and the reset clears the comparator, so a start with the ramp above
-the trip restarts within one period (recover bench). After a step of the control current from 16 to
-160 nA the frequency settles within 2.7 to 4.4 periods, and within 1.7 to 2.1 periods after the step
-back (step bench, schematic).
+first good period begins 3.4 to 3.5 periods after the supply ramp at the worse of 16 and 160 nA
+(startup bench, extracted). When the control current arrives after the supply, the oscillator starts
+2.8 to 2.9 periods later. The one-shot answers trip's level and the reset clears the comparator, so a
+start with the ramp above the trip restarts within one period (recover bench, extracted). After a
+step of the control current from 16 to 160 nA the frequency settles within 2.7 to 4.4 periods, and
+within 1.7 to 2.1 periods after the step back (step bench, schematic; the step bench has not been run
+on the drawing).
+
+## Layout
+
+![drawn core](layout.png)
+
+The core measures 103.2 um by 71.2 um, 7354 um2 (`gt_osc.area_um2`, LVS check of
+`signoff/gt_osc_core.toml`), against a budget of 6400 um2. The MIM stands alone at the lower left,
+with its top plate on vc (met4) and its bottom plate on vss (met3), and the reset switch below it.
+The comparator, one-shot and phases are stacked to its right. The mirror's input and charging
+devices are interdigitated in one row of 12/12 um units with dummies at both ends and a well tap
+between all units, and the cascodes and small copies lie in a row of their own above. The ports are
+labelled on met3 spines at the right edge: vdd, vss, iin, clk, phi1 and phi2. vss taps the substrate
+as one net, and every n-well is tied to vdd. The plot is drawn from the GDS by
+`python3 layout/plot.py build/gds/gt_osc.gds doc/layout.png`.
+
+## Integration
+
+The chip's current sink on iin must stay saturated with iin 0.53 V above vss at 160 nA, the lowest
+level over the four crossings, at slow_passives_low (mirror block bench, extracted). Each of clk, phi1 and phi2 is
+specified with 20 fF. The substrate under the core is tapped to vss inside it, so the core's vss must
+be the chip's substrate ground.
 
 ## Not yet characterised
 
-The layout, the extracted figures, the frequency model with its agreement to the transistors, and
-the jitter estimate are not built yet. They stand in `signoff/pending`.
+The frequency model with its agreement to the transistors, and the jitter estimate, are not built
+yet. The step and curve benches have not been run on the extracted core. These stand in
+`signoff/pending` or are stated here.

@@ -41,8 +41,8 @@ drop where clk is not needed.
 ## With the layout
 
 Drawn and extracted, the row moves further away, because the wiring of every logic net swings with
-it. The freq bench gives 162 % at tt, 114 % at slow_cold and 211 % at fast_hot with the leaf cells
-extracted, and 186 %, 124 % and 224 % on the extracted core (`signoff sim` at each corner). The one-shot's
-own charge at 16 nA grew from 48 fC to 218 fC and the phases' from 36 fC to 190 fC (block benches,
+it. The freq bench gives 148 % at tt, 114 % at slow_cold and 211 % at fast_hot with the leaf cells
+extracted, and 159 %, 124 % and 224 % on the extracted core (`signoff sim` at each corner). The one-shot's
+own charge at 16 nA grew from 48 fC to 218 fC and the phases' from 36 fC to 171 fC (block benches,
 tt). Short local wiring in li1 between neighbouring devices, in place of a met2 track for every net,
 is the next step for this row.

@@ -22,5 +22,5 @@ the NMOS on idle stand left of the PMOS and those on timing and done right of th
 capacitor and the precharge. The comparator's input device sits next to its snap device. Extracted,
 done fell to 9.0 fF, timing to 4.0 fF and x to 12.3 fF, and t_os at 16 nA to 1780 ns (one-shot block
 bench, tt). The lower frequency this leaves still meets f16 with 6.7 % to spare at slow_cold (21.3 kHz
-on the extracted core, freq bench). The charge beyond the mirror branches grew to 114 to 186 % of C
+on the extracted core, freq bench). The charge beyond the mirror branches grew to 114 to 224 % of C
 times the swing, against 47 to 89 % on the schematic, and stays listed as missed.
