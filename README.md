@@ -39,8 +39,10 @@ Every output is specified with a 20 fF load.
 
 ## Results
 
-The core is drawn by `layout/gt_osc.py` and passes the kit's DRC (Magic and KLayout) with no violation
-and netgen's LVS with a match, for each leaf cell and for the whole core. Every locked row of
+The core is drawn by `layout/gt_osc.py`. The whole core, its five leaf cells included, passes the
+kit's DRC (Magic and KLayout) with no violation and netgen's LVS with a match in
+`signoff/gt_osc_core.toml`, and each leaf cell is matched again when signoff extracts it for
+`signoff/gt_osc.toml`. Every locked row of
 `signoff/gt_osc.toml` is judged with each leaf cell extracted from its GDS, and `signoff/gt_osc_core.toml`
 holds function, f16, ratio and idd16 on the whole extracted core, wiring between the blocks included.
 The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff,
