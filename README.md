@@ -103,6 +103,11 @@ The plot is drawn from the GDS by `python3 layout/plot.py build/gds/gt_osc.gds d
 one-shot and phases are stacked to its right, and the mirror's matched row and its cascode row lie on
 top. Each port leaves its cell on a met2 track and joins the other cells on a met3 spine at the right.
 
+The design has no synthesised logic. The toggle and the non-overlap gates of the phases are
+transistor gates in the core, simulated with the rest of it, so the check's logic items (a
+self-checking bench around the model, the reset test in Icarus and the OpenROAD flow) do not apply.
+They will once a trim register arrives with a trim DAC.
+
 ## Using it
 
 You need the signoff tool on PATH, with ngspice and the sky130A PDK under `$PDK_ROOT`. signoff

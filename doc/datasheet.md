@@ -13,6 +13,22 @@ whole core, wiring between the blocks included, is one extracted netlist. Schema
 the estimated wire loads of the schematics, are given in parentheses where they help to read the
 drawing's effect. No figure is from the frequency model, which is not built yet.
 
+## Block diagram
+
+```
+ iin (I, sunk by the chip)
+  |
+ [gt_mirror] --ichg = I ----------------------> vc --+--> [gt_ramp] 0.97 pF MIM, reset NMOS
+  |   |                                              |          ^
+  |   +--icmp = 0.43 I --> x --+                     |          | rst
+  |                            v                     v          |
+  |                      [gt_comparator] NMOS(vc) against icmp, regenerative pull-down on x, cleared by rst
+  |                                                  | trip     |
+  +--ios = 0.45 I ----------------------------> [gt_oneshot] t_os = Q / I --rst--+--> clk
+                                                                                  |
+                                                           [gt_phases] toggle, non-overlap --> phi1, phi2
+```
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
