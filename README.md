@@ -123,6 +123,22 @@ the block benches and the freq and edges benches at the four crossings of the co
 bench on the extracted core there, outside CI, and its results are recorded in `doc/crossings.md`.
 `make plots` redraws the committed plots.
 
+To estimate the period jitter at 16 nA, you need the header and netlist of a signoff run that
+holds all five blocks, such as `signoff sim signoff/gt_osc.toml recover --corner tt`. The header is
+the `.param`, `.include`, `.option` and `.temp` part of the run's `run.sp`, up to its line that
+includes `cells.spice`, and the netlist is that `cells.spice`:
+
+    python3 -m gtosc.jitter HEADER NETLIST 1.8 27 build/jitter/tt
+
+ngspice has no periodic noise analysis, so the script biases the mirror and the comparator at their
+operating points, integrates their .noise spectra and reads the period, the ramp and the reset pulse
+from a short run of the oscillator. It prints `jitter_pct` and its parts in % of the period (the
+charging copy over one ramp, the comparator copy and the comparator at the trip, the one-shot copy
+over the pulse, and the reset's kT/C). The control current comes from an ideal source, so the
+chip's own current noise is not included. On the leaves extracted in the recover bench's runs the
+estimate is 0.052 % at tt, 0.046 % at slow_cold and 0.064 % at fast_hot, and the charging copy is
+the largest part at every corner.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -130,7 +146,7 @@ bench on the extracted core there, outside CI, and its results are recorded in `
 | cells/ | one SPICE subcircuit per block, gt_osc.spice, which only wires them, and gt_osc_core.spice, which includes them all for the drawn core |
 | layout/ | the gdstk script that draws the leaf cells and the core, and the plot of a drawn cell |
 | benches/ | ngspice decks of the whole oscillator, the bench's current sink, and block benches in blocks/ |
-| gtosc/ | waveform reading and measurement code called by the benches' post scripts, and the plot |
+| gtosc/ | waveform reading and measurement code called by the benches' post scripts, the plot and the jitter estimate |
 | sizing/ | scripts that sweep the PDK's devices for gm/ID, current density and delay |
 | signoff/ | the locked limits, the configurations of the leaves and of the drawn core, and the pending list |
 | tests/ | pytest cases with signals written by the tests, and the planted faults |
