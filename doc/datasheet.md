@@ -113,6 +113,7 @@ be the chip's substrate ground.
 
 ## Not yet characterised
 
-The frequency model with its agreement to the transistors, and the jitter estimate, are not built
-yet. The step and curve benches have not been run on the extracted core. These stand in
-`signoff/pending` or are stated here.
+The frequency model with its agreement to the transistors is not built yet. The jitter estimate
+(`python3 -m gtosc.jitter`, see the README) runs by hand, and no bench prints it yet. The step and
+curve benches have not been run on the extracted core. These stand in `signoff/pending` or are
+stated here.
