@@ -10,7 +10,8 @@
 * lets go of the timing node about 3 ns after rst rises, once that charge has gone to vss.
 * minimum at L = 0.15: passes ios while rst is high, with small junctions on ios and timing
 XSWITCH ios rst timing vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1 x 1 PMOS, 7.6 fF at 0.3 V: t_os near 1.0 us at 16 nA, with less corner spread than a MIM
+* 1 x 1 PMOS, 7.6 fF at 0.3 V: t_os near 1.0 us at 16 nA on the schematic and 1.8 us with the drawn
+* wiring (oneshot bench, tt, extracted), with less corner spread than a MIM
 XCAP vdd timing vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum at L = 0.15: empties the timing and ios nodes together in under 1 ns
 XEMPTY timing empty vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
