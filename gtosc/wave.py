@@ -7,8 +7,8 @@ import numpy as np
 from gtosc import MeasureError
 
 
-def read(path, names):
-    """Read the columns `time` and `names` of an ngspice wrdata file into arrays."""
+def read(path, names, scale="time"):
+    """Read the columns `scale` and `names` of an ngspice wrdata file into arrays."""
     path = Path(path)
 
     # Load the text
@@ -24,9 +24,9 @@ def read(path, names):
 
     # Match the header
     header = lines[0][1]
-    if header[0] != "time":
-        raise MeasureError(f"{path}: the header starts with {header[0]!r}, not 'time'")
-    wanted = ["time"] + [name for name in names if name != "time"]
+    if header[0] != scale:
+        raise MeasureError(f"{path}: the header starts with {header[0]!r}, not {scale!r}")
+    wanted = [scale] + [name for name in names if name != scale]
     missing = [name for name in wanted if name not in header]
     if missing:
         raise MeasureError(f"{path}: missing column {', '.join(missing)} (the header holds {' '.join(header)})")
@@ -57,8 +57,8 @@ def read(path, names):
             raise MeasureError(f"{path}: line {number} has {name} = {column[bad[0]]}")
 
     # Check the time order
-    backwards = np.flatnonzero(np.diff(columns["time"]) < 0)
+    backwards = np.flatnonzero(np.diff(columns[scale]) < 0)
     if backwards.size:
         number = rows[backwards[0] + 1][0]
-        raise MeasureError(f"{path}: time goes backwards at line {number}")
+        raise MeasureError(f"{path}: {scale} goes backwards at line {number}")
     return columns

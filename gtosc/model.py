@@ -1,0 +1,191 @@
+# Frequency model
+
+import math
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+from gtosc import MeasureError
+
+
+
+@dataclass(frozen=True)
+class Parameter:
+    name: str
+    unit: str
+    scale: float
+    run: str
+
+
+# Each parameter is stored in the unit its name carries and used in SI units.
+# The runs are the decks of gtosc.modelbench, all made at the corner of the model.
+TABLE = (
+    Parameter("vdd_v", "V", 1.0, "corner"),
+    Parameter("temp_c", "C", 1.0, "corner"),
+    Parameter("i16_na", "nA", 1e-9, "mirror, iin through the bench sink set to 16 nA"),
+    Parameter("i160_na", "nA", 1e-9, "mirror, iin through the bench sink set to 160 nA"),
+    Parameter("c16_ff", "fF", 1e-15, "capacitance, AC on vc from Vrst to Vtrip at 16 nA"),
+    Parameter("c160_ff", "fF", 1e-15, "capacitance, AC on vc from Vrst to Vtrip at 160 nA"),
+    Parameter("kchg16", "", 1.0, "mirror, ichg over iin along the ramp at 16 nA"),
+    Parameter("kchg160", "", 1.0, "mirror, ichg over iin along the ramp at 160 nA"),
+    Parameter("leak_pa", "pA", 1e-12, "capacitance, DC current out of vc along the ramp"),
+    Parameter("vtrip16_mv", "mV", 1e-3, "trip, DC sweep of vc, trip rising at 16 nA"),
+    Parameter("vtrip160_mv", "mV", 1e-3, "trip, DC sweep of vc, trip rising at 160 nA"),
+    Parameter("ron_kohm", "kOhm", 1e3, "capacitance, reset switch on with 1 mV on vc"),
+    Parameter("vinject_mv", "mV", 1e-3, "timing, start of the ramp less the drop across R_on"),
+    Parameter("vod16_mv", "mV", 1e-3, "timing, ramp past Vtrip until rst rises at 16 nA"),
+    Parameter("vod160_mv", "mV", 1e-3, "timing, ramp past Vtrip until rst rises at 160 nA"),
+    Parameter("kos16", "", 1.0, "mirror, ios over iin at 16 nA"),
+    Parameter("kos160", "", 1.0, "mirror, ios over iin at 160 nA"),
+    Parameter("qos_fc", "fC", 1e-15, "timing, rst width at 16 and 160 nA"),
+    Parameter("tos_fixed_ns", "ns", 1e-9, "timing, rst width at 16 and 160 nA"),
+)
+UNITS = {parameter.name: parameter for parameter in TABLE}
+
+
+@dataclass(frozen=True)
+class Parameters:
+    vdd_v: float
+    temp_c: float
+    i16_na: float
+    i160_na: float
+    c16_ff: float
+    c160_ff: float
+    kchg16: float
+    kchg160: float
+    leak_pa: float
+    vtrip16_mv: float
+    vtrip160_mv: float
+    ron_kohm: float
+    vinject_mv: float
+    vod16_mv: float
+    vod160_mv: float
+    kos16: float
+    kos160: float
+    qos_fc: float
+    tos_fixed_ns: float
+
+    def si(self, name):
+        return getattr(self, name) * UNITS[name].scale
+
+
+if [field.name for field in fields(Parameters)] != [parameter.name for parameter in TABLE]:
+    raise RuntimeError("the parameter table and the Parameters fields differ")
+
+
+def _between(p, current, low, high):
+    # Interpolate along ln I between the 16 and 160 nA runs, as weak inversion does
+    share = math.log(current / p.si("i16_na")) / math.log(p.i160_na / p.i16_na)
+    return low + (high - low) * share
+
+
+def capacitance(p, current):
+    """C on vc, averaged over the swing, in F."""
+    return _between(p, current, p.si("c16_ff"), p.si("c160_ff"))
+
+
+def charge_current(p, current):
+    """k_chg I - I_leak, the net current into vc during the ramp, in A."""
+    return _between(p, current, p.kchg16, p.kchg160) * current - p.si("leak_pa")
+
+
+def trip_voltage(p, current):
+    """Static trip of the comparator at icmp, in V."""
+    return _between(p, current, p.si("vtrip16_mv"), p.si("vtrip160_mv"))
+
+
+def reset_voltage(p, current):
+    """vc where the ramp starts, in V: the drop across R_on at ichg, then the switch's injection."""
+    ichg = _between(p, current, p.kchg16, p.kchg160) * current
+    return p.si("ron_kohm") * ichg + p.si("vinject_mv")
+
+
+def ramp_time(p, current):
+    """C (Vtrip - Vrst) / (k_chg I - I_leak), in s."""
+    return capacitance(p, current) * (trip_voltage(p, current) - reset_voltage(p, current)) / charge_current(p, current)
+
+
+def comparator_time(p, current):
+    """t_cmp, in s: the ramp must pass the static trip by V_od before rst rises."""
+    overdrive = _between(p, current, p.si("vod16_mv"), p.si("vod160_mv"))
+    return capacitance(p, current) * overdrive / charge_current(p, current)
+
+
+def oneshot_time(p, current):
+    """t_os = Q_os / (k_os I) + t_fixed, in s."""
+    ios = _between(p, current, p.kos16, p.kos160) * current
+    return p.si("qos_fc") / ios + p.si("tos_fixed_ns")
+
+
+def period(p, current):
+    """T = C (Vtrip - Vrst) / (k_chg I - I_leak) + t_cmp + t_os, in s."""
+    if not p.si("i16_na") / 2 <= current <= 2 * p.si("i160_na"):
+        raise ValueError(f"control current {current:.3g} A lies outside the runs the parameters come from")
+    return ramp_time(p, current) + comparator_time(p, current) + oneshot_time(p, current)
+
+
+def frequency(p, current, vdd=None, temp=None):
+    """f = 1/T at the control current I (A), in Hz, at the supply and temperature of the parameters."""
+    if vdd is not None and abs(vdd - p.vdd_v) > 1e-3:
+        raise ValueError(f"the parameters hold at {p.vdd_v} V, not at {vdd} V")
+    if temp is not None and abs(temp - p.temp_c) > 0.05:
+        raise ValueError(f"the parameters hold at {p.temp_c} C, not at {temp} C")
+    return 1 / period(p, current)
+
+
+def write(path, p):
+    """Write the parameters as 'name = number' lines."""
+    lines = [f"{parameter.name} = {getattr(p, parameter.name):.9g}" for parameter in TABLE]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read(path):
+    """Read a parameter file written by write()."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: parameter file not found") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+
+    # Parse the lines
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, number_text = line.partition("=")
+        name = name.strip()
+        if not equals or not name:
+            raise MeasureError(f"{path}: line {number} is not 'name = number'")
+        if name not in UNITS:
+            raise MeasureError(f"{path}: line {number} names an unknown parameter {name!r}")
+        if name in values:
+            raise MeasureError(f"{path}: parameter {name} appears more than once")
+        try:
+            value = float(number_text)
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} holds no number for {name}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: line {number} holds {name} = {value}")
+        values[name] = value
+
+    # Check completeness
+    missing = [parameter.name for parameter in TABLE if parameter.name not in values]
+    if missing:
+        raise MeasureError(f"{path}: missing parameter {', '.join(missing)}")
+    return check(Parameters(**values))
+
+
+def check(p):
+    """Reject parameters that give no ramp or no pulse."""
+    for name in ("i16_na", "c16_ff", "c160_ff", "kchg16", "kchg160", "kos16", "kos160", "qos_fc", "vdd_v"):
+        if not getattr(p, name) > 0:
+            raise MeasureError(f"parameter {name} = {getattr(p, name)} must be positive")
+    if not p.i160_na > p.i16_na:
+        raise MeasureError(f"i160_na = {p.i160_na} does not exceed i16_na = {p.i16_na}")
+    for current in (p.si("i16_na"), p.si("i160_na")):
+        if not charge_current(p, current) > 0:
+            raise MeasureError(f"the leakage exceeds ichg at {current * 1e9:.0f} nA")
+        if not trip_voltage(p, current) > reset_voltage(p, current):
+            raise MeasureError(f"the trip lies below the reset level at {current * 1e9:.0f} nA")
+    return p

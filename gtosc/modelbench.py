@@ -1,0 +1,519 @@
+# Model bench
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# Hold numpy's BLAS to one thread, because it starts one per core at import and the bench needs none
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+from gtosc import MeasureError, measure, model, wave  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CURRENTS = (16, 160)
+SETTLED_COUNT = 8
+PROBE_HZ = 10
+# Capacitance points below the trip, in V: even steps up to 60 mV short of it, then closer, because C
+# falls steeply over the last few mV as x starts to follow vc
+RAMP_POINTS = 12
+NEAR_TRIP = (0.04, 0.025, 0.015, 0.01, 0.006, 0.004, 0.0025, 0.0015, 0.001)
+SWEEP = "v-sweep"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+PROBLEM = re.compile(r"error|fail|not available|could not|too small|singular|aborted", re.IGNORECASE)
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+
+# Wiring on vc in the extracted cells, by cell and its own name for the node
+VC_NODES = {"gt_ramp": "vc", "gt_comparator": "vc", "gt_mirror": "ichg"}
+
+SUPPLIES = """
+vdd vdd 0 {vdd}
+vbench vbench 0 1.8
+iref vbench ref dc 16n
+"""
+
+# rst held low by a kit inverter whose input sits at vdd
+RESET_LOW = """
+vhigh high 0 {vdd}
+xrstp rst high vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstn rst high 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+"""
+
+MIRROR = SUPPLIES + """
+xsink sink ref 0 gt_sink
+vmin iin sink 0
+xdut vdd iin ichg icmp ios gt_mirror
+
+* outputs held through meters, as in the mirror block bench
+vmchg ichg chg 0
+vchg chg 0 0
+vmcmp icmp cmp 0
+ecmp cmp 0 vdd 0 0.5
+vmos ios os 0
+vos os 0 0.3
+
+.option gmin=1e-15
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save i(vmin) i(vmchg) i(vmcmp) i(vmos)
+{runs}
+.endc
+.end
+"""
+
+MIRROR_RUN = """
+* ichg along the ramp, and the small copies, at {current} nA
+echo "running {current} nA"
+alter iref dc = {current}n
+alter vchg dc = 0
+dc vchg -0.05 0.8 0.01
+let kchg = i(vmchg)/i(vmin)
+wrdata kchg{current}.txt kchg
+op
+let i{current}_na = 1e9*i(vmin)
+let kcmp{current} = i(vmcmp)/i(vmin)
+let kos{current} = i(vmos)/i(vmin)
+print i{current}_na kcmp{current} kos{current}
+"""
+
+MIRROR_SUPPLY = """
+* ichg at mid-ramp over the supply range, 16 nA
+alter iref dc = 16n
+alter vchg dc = 0.25
+dc vdd 1.62 1.98 0.09
+let ratio = i(vmchg)/i(vmin)
+let kchg_supply_pct = 100*(vecmax(ratio) - vecmin(ratio))/mean(ratio)
+print kchg_supply_pct
+"""
+
+TRIP = SUPPLIES + RESET_LOW + """
+xsink iin ref 0 gt_sink
+xmirror vdd iin ichg x ios gt_mirror
+vchg ichg 0 0
+vos ios 0 0.3
+vvc vc 0 dc 0.1
+xcomparator vdd 0 vc rst x trip gt_comparator
+
+* Start from x high and trip low, the state the ramp meets, because the latch holds either.
+.nodeset v(x)={vdd} v(trip)=0
+.option gmin=1e-15
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save trip
+{runs}
+.endc
+.end
+"""
+
+TRIP_RUN = """
+echo "running {current} nA"
+alter iref dc = {current}n
+dc vvc 0.1 0.9 0.0005
+wrdata trip{current}.txt trip
+"""
+
+# A second mirror feeds icmp to x. The AC swing of x near the trip then cannot reach ichg through a
+# shared gate, which in the operating point would read as a negative capacitance on vc.
+CAPACITANCE = SUPPLIES + RESET_LOW + """
+xsink iin ref 0 gt_sink
+xmirror vdd iin ichg held ios gt_mirror
+vheld held 0 {vdd/2}
+vos ios 0 0.3
+vmchg ichg vc 0
+irefcmp vbench refcmp dc 16n
+xsinkcmp iincmp refcmp 0 gt_sink
+xmirrorcmp vdd iincmp chgheld x ioscmp gt_mirror
+vchgheld chgheld 0 0.25
+voscmp ioscmp 0 0.3
+vvc vc 0 dc 0 ac 1
+xramp vc rst 0 gt_ramp
+xcomparator vdd 0 vc rst x trip gt_comparator
+
+* switch on, rst from a kit inverter, 1 mV on vc
+vlow low 0 0
+xonp rston low vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xonn rston low 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+von vcon 0 1m
+xon vcon rston 0 gt_ramp
+
+.nodeset v(x)={vdd} v(trip)=0
+.option gmin=1e-15
+
+.control
+save i(vvc) i(vmchg) i(von) trip
+op
+let ron_kohm = -1e-3/i(von)/1e3
+print ron_kohm
+{runs}
+.endc
+.end
+"""
+
+CAPACITANCE_POINT = """
+alter vvc dc = {level:.6f}
+op
+let leak{current}_{index} = i(vmchg) - i(vvc)
+let state{current}_{index} = v(trip)
+print leak{current}_{index} state{current}_{index}
+ac lin 1 {probe} {probe}
+let c{current}_{index} = imag(-i(vvc))/(2*pi*{probe})
+print c{current}_{index}
+"""
+
+TIMING = SUPPLIES + """
+xsink iin ref 0 gt_sink
+xmirror vdd iin vc x ios gt_mirror
+xramp vc rst 0 gt_ramp
+xcomparator vdd 0 vc rst x trip gt_comparator
+xoneshot vdd 0 trip ios rst clk gt_oneshot
+xphases vdd 0 rst phi1 phi2 gt_phases
+cclk clk 0 20f
+cphi1 phi1 0 20f
+cphi2 phi2 0 20f
+
+* Start with trip high, as the freq bench does, so the first pulse clears the comparator's latch.
+.ic v(vc)=0 v(trip)={vdd}
+
+.control
+option method=gear
+option reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save vc rst
+
+* two ramps and three pulses at each current
+echo "running 16 nA"
+tran 10n 110u 0 2n
+wrdata timing16.txt vc rst
+echo "running 160 nA"
+alter iref dc=160n
+tran 1n 14u 0 0.5n
+wrdata timing160.txt vc rst
+.endc
+.end
+"""
+
+OSCILLATOR = SUPPLIES + """
+xsink iin_sink ref 0 gt_sink
+viin iin iin_sink 0
+xdut vdd 0 iin clk phi1 phi2 gt_osc
+cclk clk 0 20f
+cphi1 phi1 0 20f
+cphi2 phi2 0 20f
+.ic v(xdut.vc)=0 v(xdut.trip)={vdd}
+.save v(clk) i(viin)
+
+.control
+option method=gear
+option reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* run lengths and steps of the freq bench
+echo "running 16 nA"
+tran 10n 540u 0 2n
+let iin = i(viin)
+wrdata osc16.txt clk iin
+echo "running 160 nA"
+alter iref dc=160n
+tran 1n 66u
+let iin = i(viin)
+wrdata osc160.txt clk iin
+.endc
+.end
+"""
+
+
+class Bench:
+    def __init__(self):
+        environment = {}
+        for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+            value = os.environ.get(key)
+            if not value:
+                raise MeasureError(f"{key} is not set")
+            environment[key] = value
+        self.folder = Path(environment["SIGNOFF_DIR"])
+        if not self.folder.is_dir():
+            raise MeasureError(f"SIGNOFF_DIR {self.folder} is not a folder")
+        self.header = Path(environment["SIGNOFF_HEADER"])
+        self.netlist = Path(environment["SIGNOFF_NETLIST"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasureError(f"{path} is not a file")
+        self.vdd = _number("SIGNOFF_VDD", environment["SIGNOFF_VDD"])
+        self.temp = _number("SIGNOFF_TEMP", environment["SIGNOFF_TEMP"])
+        if self.vdd <= 0:
+            raise MeasureError(f"SIGNOFF_VDD {self.vdd} is not a positive voltage")
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+
+    def run(self, name, title, body, includes=()):
+        """Write a deck into the run folder, run ngspice on it and return the figures it printed."""
+        files = [self.header, self.netlist, *includes, ROOT / "benches" / "fixture.spice"]
+        lines = [f"gt_osc model: {title}", *(f".include {path}" for path in files), body]
+        (self.folder / f"{name}.sp").write_text("\n".join(lines))
+        print(f"running deck {name}", flush=True)
+        with open(self.folder / f"{name}.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+        text = (self.folder / f"{name}.log").read_text()
+        if result.returncode != 0:
+            raise MeasureError(f"deck {name}: ngspice exited with {result.returncode}, see {name}.log")
+        problem = PROBLEM.search(text)
+        if problem:
+            line = text[text.rfind("\n", 0, problem.start()) + 1 : text.find("\n", problem.start())]
+            raise MeasureError(f"deck {name}: {line.strip()}")
+        figures = {}
+        for key, value in FIGURE.findall(text):
+            try:
+                figures[key] = float(value)
+            except ValueError:
+                raise MeasureError(f"deck {name}: {key} = {value} is not a number") from None
+            if not np.isfinite(figures[key]):
+                raise MeasureError(f"deck {name}: {key} = {value}")
+        return figures
+
+    def read(self, name, columns, scale="time"):
+        return wave.read(self.folder / name, columns, scale)
+
+
+def _number(key, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{key} {text!r} is not a number") from None
+    if not np.isfinite(value):
+        raise MeasureError(f"{key} {text!r} is not finite")
+    return value
+
+
+def _take(figures, name, deck):
+    if name not in figures:
+        raise MeasureError(f"deck {deck} printed no {name}")
+    return figures[name]
+
+
+def wiring_capacitance(text):
+    """Sum of the extracted capacitors on vc, in F, from the netlist text."""
+    total = 0.0
+    cell = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            cell = words[1]
+        elif words[0].lower() == ".ends":
+            cell = None
+        elif words[0][0] in "cC" and cell in VC_NODES and VC_NODES[cell] in (w.lower() for w in words[1:3]):
+            try:
+                total += float(words[3])
+            except (IndexError, ValueError):
+                raise MeasureError(f"capacitor line in {cell} holds no plain value: {line.strip()}") from None
+    return total
+
+
+def mean_over(levels, values, low, high):
+    """Average of a sampled curve from low to high, in the curve's unit."""
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not levels[0] <= low < high <= levels[-1]:
+        raise MeasureError(f"the sweep from {levels[0]:.3g} to {levels[-1]:.3g} V does not hold {low:.3g} to {high:.3g} V")
+    grid = np.linspace(low, high, 201)
+    return float(np.trapezoid(np.interp(grid, levels, values), grid) / (high - low))
+
+
+def static_trip(waves, vdd):
+    """vc where trip first rises through half the supply in a DC sweep, in V."""
+    rises = measure.crossings(waves[SWEEP], waves["trip"], vdd / 2, "rise")
+    if rises.size == 0:
+        raise MeasureError("trip never rises in the sweep of vc")
+    return float(rises[0])
+
+
+def cycle(waves, vdd, trip):
+    """Ramp start, trip crossing and the next pulse's edges of the second ramp, in s, and vc at the start in V."""
+    t, vc, rst = waves["time"], waves["vc"], waves["rst"]
+    rises = measure.crossings(t, rst, vdd / 2, "rise")
+    falls = measure.crossings(t, rst, vdd / 2, "fall")
+    if falls.size < 2:
+        raise MeasureError(f"rst falls {falls.size} times and 2 are needed before the measured ramp")
+    start = falls[1]
+    later = rises[rises > start]
+    if later.size == 0:
+        raise MeasureError("rst does not rise after the second ramp")
+    rise = later[0]
+    ends = falls[falls > rise]
+    if ends.size == 0:
+        raise MeasureError("rst does not fall after the third pulse")
+    passes = measure.crossings(t, vc, trip, "rise")
+    passes = passes[(passes > start) & (passes < rise)]
+    if passes.size == 0:
+        raise MeasureError(f"vc does not pass the static trip {trip * 1e3:.1f} mV before rst rises")
+    crossing = passes[-1]
+
+    # Extrapolate the early ramp back to the fall of rst, once the switch has let go
+    ramp = crossing - start
+    inside = (t > start + 0.02 * ramp) & (t < start + 0.2 * ramp)
+    if np.count_nonzero(inside) < 5:
+        raise MeasureError("too few points on the early ramp")
+    slope, level = np.polyfit(t[inside] - start, vc[inside], 1)
+    return start, crossing, rise, float(ends[0]), float(level)
+
+
+def parameters(bench):
+    """Run the block decks at the corner and derive the model's parameters."""
+    corner = {"vdd_v": bench.vdd, "temp_c": bench.temp}
+
+    # Mirror ratios over vc and the supply
+    runs = "".join(MIRROR_RUN.format(current=current) for current in CURRENTS) + MIRROR_SUPPLY
+    mirror = bench.run("mirror", "mirror ratios", MIRROR.replace("{runs}", runs))
+    ratios = {current: bench.read(f"kchg{current}.txt", ["kchg"], SWEEP) for current in CURRENTS}
+    currents = {current: 1e-9 * _take(mirror, f"i{current}_na", "mirror") for current in CURRENTS}
+
+    # Static trip over the current
+    runs = "".join(TRIP_RUN.format(current=current) for current in CURRENTS)
+    bench.run("trip", "static trip", TRIP.replace("{runs}", runs))
+    trips = {current: static_trip(bench.read(f"trip{current}.txt", ["trip"], SWEEP), bench.vdd) for current in CURRENTS}
+
+    # Ramp start, comparator and one-shot on a ramp of the real slope
+    bench.run("timing", "comparator and one-shot on the ramp", TIMING)
+    cycles = {}
+    for current in CURRENTS:
+        name = f"timing{current}.txt"
+        try:
+            cycles[current] = cycle(bench.read(name, ["vc", "rst"]), bench.vdd, trips[current])
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+
+    # Capacitance and leakage on vc from the ramp start to the trip
+    runs = []
+    levels = {}
+    for current in CURRENTS:
+        low = cycles[current][4]
+        # Stop 1 mV short of the trip, where the latch in the operating point can already be high
+        levels[current] = np.concatenate((np.linspace(low, trips[current] - 0.06, RAMP_POINTS), trips[current] - np.array(NEAR_TRIP)))
+        runs.append(f"alter iref dc = {current}n\nalter irefcmp dc = {current}n\n")
+        runs += [
+            CAPACITANCE_POINT.format(current=current, index=index, level=level, probe=PROBE_HZ)
+            for index, level in enumerate(levels[current])
+        ]
+    capacitance = bench.run("capacitance", "capacitance and leakage on vc", CAPACITANCE.replace("{runs}", "".join(runs)))
+    for current in CURRENTS:
+        for index in range(len(levels[current])):
+            if _take(capacitance, f"state{current}_{index}", "capacitance") > bench.vdd / 2:
+                raise MeasureError(f"trip is high at point {index} of the {current} nA capacitance sweep")
+
+    # Averages over the swing
+    values = dict(corner)
+    ron = _take(capacitance, "ron_kohm", "capacitance")
+    injected = []
+    leaks = []
+    for current in CURRENTS:
+        low, high = levels[current][0], trips[current]
+        sweep = ratios[current]
+        kchg = mean_over(sweep[SWEEP], sweep["kchg"], low, high)
+        points = range(len(levels[current]))
+        c = [_take(capacitance, f"c{current}_{index}", "capacitance") for index in points]
+        leak = [_take(capacitance, f"leak{current}_{index}", "capacitance") for index in points]
+
+        # Hold the last point over the final 1 mV up to the trip
+        swing = np.append(levels[current], high)
+        c.append(c[-1])
+        leak.append(leak[-1])
+        values[f"i{current}_na"] = currents[current] * 1e9
+        values[f"c{current}_ff"] = 1e15 * mean_over(swing, c, low, high)
+        values[f"kchg{current}"] = kchg
+        values[f"vtrip{current}_mv"] = 1e3 * trips[current]
+        values[f"kos{current}"] = _take(mirror, f"kos{current}", "mirror")
+        leaks.append(1e12 * mean_over(swing, leak, low, high))
+        injected.append(low - ron * 1e3 * kchg * currents[current])
+
+    values["leak_pa"] = float(np.mean(leaks))
+    values["ron_kohm"] = ron
+    values["vinject_mv"] = 1e3 * float(np.mean(injected))
+
+    # Overdrive of the comparator and the one-shot's charge from the two currents
+    widths = {}
+    for current in CURRENTS:
+        start, crossing, rise, end, _ = cycles[current]
+        net = values[f"kchg{current}"] * currents[current] - 1e-12 * values["leak_pa"]
+        values[f"vod{current}_mv"] = 1e3 * (rise - crossing) * net / (1e-15 * values[f"c{current}_ff"])
+        widths[current] = end - rise
+    inverse = {current: 1 / (values[f"kos{current}"] * currents[current]) for current in CURRENTS}
+    charge = (widths[16] - widths[160]) / (inverse[16] - inverse[160])
+    values["qos_fc"] = 1e15 * charge
+    values["tos_fixed_ns"] = 1e9 * (widths[16] - charge * inverse[16])
+
+    measured = {
+        "kchg_supply_pct": _take(mirror, "kchg_supply_pct", "mirror"),
+        "kcmp16": _take(mirror, "kcmp16", "mirror"),
+        "kcmp160": _take(mirror, "kcmp160", "mirror"),
+        "c_wire_ff": 1e15 * wiring_capacitance(bench.netlist.read_text()),
+    }
+    for current in CURRENTS:
+        start, crossing, rise, end, level = cycles[current]
+        measured[f"vrst{current}_mv"] = 1e3 * level
+        measured[f"tcmp{current}_ns"] = 1e9 * (rise - crossing)
+        measured[f"tos{current}_ns"] = 1e9 * widths[current]
+    return model.check(model.Parameters(**values)), measured
+
+
+def oscillator(bench, current):
+    """Frequency of the whole oscillator and its mean control current over the last periods."""
+    name = f"osc{current}.txt"
+    waves = bench.read(name, ["clk", "iin"])
+    try:
+        t = waves["time"]
+        frequency = 1e3 * measure.frequency_khz(t, waves["clk"], bench.vdd, SETTLED_COUNT)
+        t0, t1 = measure.window(t, waves["clk"], bench.vdd, SETTLED_COUNT)
+        iin = 1e-9 * measure.average_current_na(t, waves["iin"], t0, t1)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}") from None
+    return frequency, iin
+
+
+def main():
+    try:
+        bench = Bench()
+        found, measured = parameters(bench)
+        path = bench.folder / "model_parameters.txt"
+        model.write(path, found)
+        found = model.read(path)
+
+        # Whole oscillator at both currents
+        bench.run("oscillator", "whole oscillator", OSCILLATOR, includes=[ROOT / "cells" / "gt_osc.spice"])
+        figures = []
+        errors = {}
+        for current in CURRENTS:
+            transistors, iin = oscillator(bench, current)
+            predicted = model.frequency(found, iin, bench.vdd, bench.temp)
+            errors[current] = 100 * abs(predicted - transistors) / transistors
+            figures += [(f"f{current}_model_khz", predicted / 1e3), (f"f{current}_tran_khz", transistors / 1e3)]
+            figures.append((f"iin{current}_na", iin * 1e9))
+    except (MeasureError, ValueError) as error:
+        print(f"gtosc.modelbench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"err16_pct = {errors[16]:.4g}")
+    print(f"err160_pct = {errors[160]:.4g}")
+    for name, value in figures:
+        print(f"{name} = {value:.7g}")
+    for parameter in model.TABLE[2:]:
+        print(f"{parameter.name} = {getattr(found, parameter.name):.7g}")
+    for name, value in measured.items():
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -101,6 +101,47 @@ The plot is drawn from the GDS by `python3 layout/plot.py build/gds/gt_osc.gds d
 one-shot and phases are stacked to its right, and the mirror's matched row and its cascode row lie on
 top. Each port leaves its cell on a met2 track and joins the other cells on a met3 spine at the right.
 
+## Frequency model
+
+`gtosc/model.py` gives the period as the ramp from the reset level to the comparator's static trip,
+the comparator's delay and the reset pulse:
+
+    T = C (Vtrip - Vrst) / (k_chg I - I_leak) + t_cmp + t_os,    f = 1 / T
+
+C is every capacitance on vc (the MIM, XMN1's gate, the reset switch, the mirror's drain and the
+wiring), averaged over the swing. Vrst = R_on k_chg I + V_inject, where V_inject is the step that
+the switch leaves as rst falls. t_cmp = C V_od / (k_chg I - I_leak), the time the ramp takes to pass
+the static trip by the overdrive V_od at which rst rises, and t_os = Q_os / (k_os I) + t_fixed. A
+parameter that changes with the current is taken at 16 and 160 nA and interpolated along ln I. The
+model holds at the supply and temperature of the runs that set its parameters.
+
+The model bench (`python3 -m gtosc.modelbench`, bench model in `signoff/gt_osc.toml`) writes and
+runs its own decks at the corner that signoff sets, on the extracted leaves:
+
+| deck | blocks | sets |
+|---|---|---|
+| mirror | gt_mirror on the bench sink | k_chg along vc, k_os, the control current of each run |
+| trip | gt_comparator, icmp from gt_mirror, DC sweep of vc | Vtrip |
+| timing | all five blocks, two ramps and three pulses at each current | Vrst, V_od, Q_os, t_fixed |
+| capacitance | gt_ramp and gt_comparator on vc, AC from Vrst to Vtrip | C, I_leak, R_on |
+| oscillator | gt_osc as in the freq bench | f16_tran_khz, f160_tran_khz |
+
+It writes the parameters to `model_parameters.txt` in its run folder, reads them back and prints the
+model's frequency at the control current that the whole oscillator drew, beside the transistors'.
+
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| model against transistors at 16 nA (%) | 3 | 0.14 | 0.15 | 0.14 |
+| model against transistors at 160 nA (%) | 3 | 0.34 | 0.29 | 0.34 |
+| C, 16 nA (fF) | | 1100 | 1221 | 986 |
+| Vtrip at 16 and 160 nA (mV) | | 444, 544 | 490, 583 | 380, 493 |
+| V_od at 16 and 160 nA (mV) | | 61.8, 78.3 | 58.2, 73.2 | 66.5, 84.2 |
+| Q_os (fC) and t_fixed (ns) | | 17.4, 68.8 | 18.3, 122.9 | 15.2, 77.0 |
+
+The figures are from the model bench at each corner with the leaves extracted. The comparator's
+delay is 10 to 13 % of the period at 16 nA, because the ramp must pass the static trip by about 60 mV
+before x falls, so the model keeps it as its own term.
+
 ## Using it
 
 You need the signoff tool on PATH, with ngspice and the sky130A PDK under `$PDK_ROOT`. signoff
@@ -130,7 +171,7 @@ bench on the extracted core there, outside CI, and its results are recorded in `
 | cells/ | one SPICE subcircuit per block, gt_osc.spice, which only wires them, and gt_osc_core.spice, which includes them all for the drawn core |
 | layout/ | the gdstk script that draws the leaf cells and the core, and the plot of a drawn cell |
 | benches/ | ngspice decks of the whole oscillator, the bench's current sink, and block benches in blocks/ |
-| gtosc/ | waveform reading and measurement code called by the benches' post scripts, and the plot |
+| gtosc/ | waveform reading and measurement code called by the benches' post scripts, the frequency model and its bench, and the plot |
 | sizing/ | scripts that sweep the PDK's devices for gm/ID, current density and delay |
 | signoff/ | the locked limits, the configurations of the leaves and of the drawn core, and the pending list |
 | tests/ | pytest cases with signals written by the tests, and the planted faults |
