@@ -47,9 +47,10 @@ plots: layout
 	signoff sim signoff/gt_osc.toml freq --corner tt
 	for corner in tt slow_cold fast_hot; do \
 	  signoff sim signoff/gt_osc.toml curve --corner $$corner --out build/signoff/gt_osc.sim.curve_$$corner || exit 1; \
+	  signoff sim signoff/gt_osc.toml model --corner $$corner --out build/signoff/gt_osc.sim.model_$$corner || exit 1; \
 	done
 	$(PYTHON) -m gtosc.plot waves build/signoff/gt_osc.sim.freq/spec/freq/tt 1.8 doc/waveforms.png
-	$(PYTHON) -m gtosc.plot curve $(foreach corner,tt slow_cold fast_hot,build/signoff/gt_osc.sim.curve_$(corner)/spec/curve/$(corner)) doc/curve.png
+	$(PYTHON) -m gtosc.plot curve $(foreach corner,tt slow_cold fast_hot,build/signoff/gt_osc.sim.curve_$(corner)/spec/curve/$(corner) build/signoff/gt_osc.sim.model_$(corner)/spec/model/$(corner)/model_parameters.txt) doc/curve.png
 	$(PYTHON) layout/plot.py build/gds/gt_osc.gds doc/layout.png
 
 # Run the block benches and the freq and edges benches at the four crossings, and the freq bench on the

@@ -99,9 +99,12 @@ First round
    * - R9
      - The model had no t_cmp, which is up to 3 % of the 16 nA period.
      - Blocks the model rows.
-     - The model is to measure t_cmp on a comparator run with a ramp of the
-       real slope.
-     - Rows model16 and model160 (pending with the model).
+     - The model keeps t_cmp as its own term, C V_od / (k_chg I - I_leak),
+       with the overdrive V_od read where the whole core's ramp passes the
+       static trip as rst rises. t_cmp is 10 to 13 % of the 16 nA period
+       with the blocks drawn.
+     - Rows model16 and model160, 0.14 to 0.34 % at every corner (model
+       bench, extracted leaves).
 
 Second round
 ------------

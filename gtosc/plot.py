@@ -65,12 +65,25 @@ def figure(folder, vdd, output, periods=2):
     return f16, f160, idd16
 
 
-def curve(folders, vdd, output):
-    """Plot frequency against control current for each curve run folder and return the frequencies."""
+def curve(folders, vdd, output, models=()):
+    """Plot frequency against control current for each curve run folder and return the frequencies.
+
+    Each model parameter file is drawn as a line, for the corner named by its folder.
+    """
     import matplotlib.pyplot as plt
     from matplotlib.ticker import NullFormatter
 
+    from gtosc import model
+
     fig, axis = plt.subplots(figsize=(5, 3.6), dpi=80)
+    colours = {}
+    for path in map(Path, models):
+        print(f"reading {path}", flush=True)
+        parameters = model.read(path)
+        currents = np.geomspace(16, 160, 41)
+        frequencies = [model.frequency(parameters, current * 1e-9) / 1e3 for current in currents]
+        (line,) = axis.loglog(currents, frequencies, linewidth=1, linestyle="--", label=f"{path.parent.name}, model")
+        colours[path.parent.name] = line.get_color()
     found = {}
     for folder in map(Path, folders):
         currents, frequencies = [], []
@@ -81,7 +94,7 @@ def curve(folders, vdd, output):
             currents.append(float(label))
             frequencies.append(measure.frequency_khz(waves["time"], waves["clk"], vdd[folder.name], 4))
         found[folder.name] = frequencies
-        axis.loglog(currents, frequencies, marker="o", markersize=3, linewidth=1, label=folder.name)
+        axis.loglog(currents, frequencies, marker="o", markersize=3, linewidth=0, color=colours.get(folder.name), label=f"{folder.name}, transistors")
 
     # Mark the specified range at 16 nA
     axis.plot([16, 16], [20, 50], color="grey", linewidth=3, alpha=0.4)
@@ -109,7 +122,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) < 3 or argv[0] not in ("waves", "curve") or (argv[0] == "waves" and len(argv) != 4):
         print("usage: python3 -m gtosc.plot waves RUN_FOLDER VDD OUTPUT.png", file=sys.stderr)
-        print("       python3 -m gtosc.plot curve RUN_FOLDER... OUTPUT.png", file=sys.stderr)
+        print("       python3 -m gtosc.plot curve RUN_FOLDER... [MODEL_PARAMETERS.txt...] OUTPUT.png", file=sys.stderr)
         return 2
     try:
         if argv[0] == "waves":
@@ -123,11 +136,13 @@ def main(argv=None):
             print(f"f160_khz = {f160:.3f}")
             print(f"idd16_na = {idd16:.2f}")
         else:
-            folders, output = argv[1:-1], argv[-1]
-            unknown = [name for name in (Path(folder).name for folder in folders) if name not in CORNER_VDD]
+            inputs, output = argv[1:-1], argv[-1]
+            models = [path for path in inputs if path.endswith(".txt")]
+            folders = [path for path in inputs if not path.endswith(".txt")]
+            unknown = [name for name in [Path(path).name for path in folders] + [Path(path).parent.name for path in models] if name not in CORNER_VDD]
             if unknown:
                 raise MeasureError(f"run folder {unknown[0]!r} is not named after a corner")
-            curve(folders, CORNER_VDD, output)
+            curve(folders, CORNER_VDD, output, models)
     except MeasureError as error:
         print(f"gtosc.plot: {error}", file=sys.stderr)
         return 1

@@ -73,6 +73,9 @@ schematic with its estimated wire loads, in the runs made before the drawing.
 | start after a late 16 nA current (periods) | startup | 5 | 2.85 (3.18) | 2.82 (3.06) | 2.91 (3.27) |
 | restart with vc at vdd, trip high, rst low (periods) | recover | 5 | 0.90 (0.93) | 0.92 (0.94) | 0.89 (0.90) |
 | period sigma over mean, 30 seeds at 16 nA (%) | mismatch | 3 | 0.87 (1.06) | | |
+| model against transistors at 16 nA (%) | model | 3 | 0.14 | 0.15 | 0.14 |
+| model against transistors at 160 nA (%) | model | 3 | 0.34 | 0.29 | 0.34 |
+| period jitter at 16 nA, estimate from .noise (% rms) | model | 0.1, stretch | 0.052 | 0.046 | 0.064 |
 
 On the whole extracted core (`signoff/gt_osc_core.toml`, freq bench):
 
@@ -128,23 +131,8 @@ write the GDS of the five leaf cells and the core to `build/gds/` with `make lay
 is never committed. `make demo CORNER=fast_hot VDD=1.98` runs another corner. `make crossings` runs
 the block benches and the freq and edges benches at the four crossings of the corners, and the freq
 bench on the extracted core there, outside CI, and its results are recorded in `doc/crossings.md`.
-`make plots` redraws the committed plots.
-
-To estimate the period jitter at 16 nA, you need the header and netlist of a signoff run that
-holds all five blocks, such as `signoff sim signoff/gt_osc.toml recover --corner tt`. The header is
-the `.param`, `.include`, `.option` and `.temp` part of the run's `run.sp`, up to its line that
-includes `cells.spice`, and the netlist is that `cells.spice`:
-
-    python3 -m gtosc.jitter HEADER NETLIST 1.8 27 build/jitter/tt
-
-ngspice has no periodic noise analysis, so the script biases the mirror and the comparator at their
-operating points, integrates their .noise spectra and reads the period, the ramp and the reset pulse
-from a short run of the oscillator. It prints `jitter_pct` and its parts in % of the period (the
-charging copy over one ramp, the comparator copy and the comparator at the trip, the one-shot copy
-over the pulse, and the reset's kT/C). The control current comes from an ideal source, so the
-chip's own current noise is not included. On the leaves extracted in the recover bench's runs the
-estimate is 0.052 % at tt, 0.046 % at slow_cold and 0.064 % at fast_hot, and the charging copy is
-the largest part at every corner.
+`make plots` redraws the committed plots. The frequency model, its bench and the jitter estimate are
+described in `doc/datasheet.md`.
 
 ## Layout of the repository
 
@@ -153,7 +141,7 @@ the largest part at every corner.
 | cells/ | one SPICE subcircuit per block, gt_osc.spice, which only wires them, and gt_osc_core.spice, which includes them all for the drawn core |
 | layout/ | the gdstk script that draws the leaf cells and the core, and the plot of a drawn cell |
 | benches/ | ngspice decks of the whole oscillator, the bench's current sink, and block benches in blocks/ |
-| gtosc/ | waveform reading and measurement code called by the benches' post scripts, the plot and the jitter estimate |
+| gtosc/ | waveform reading and measurement code called by the benches' post scripts, the frequency model and its bench, the jitter estimate and the plot |
 | sizing/ | scripts that sweep the PDK's devices for gm/ID, current density and delay |
 | signoff/ | the locked limits, the configurations of the leaves and of the drawn core, and the pending list |
 | tests/ | pytest cases with signals written by the tests, and the planted faults |

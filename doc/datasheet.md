@@ -11,7 +11,7 @@ The core is drawn, and every figure on this page names its bench, run by `signof
 cell extracted from its GDS, and "extracted core" figures from `signoff/gt_osc_core.toml`, where the
 whole core, wiring between the blocks included, is one extracted netlist. Schematic figures, with
 the estimated wire loads of the schematics, are given in parentheses where they help to read the
-drawing's effect. No figure is from the frequency model, which is not built yet.
+drawing's effect. Figures from the frequency model say so.
 
 ## Block diagram
 
@@ -86,7 +86,9 @@ the one-shot with the clk load and 201 fC in the phases with their loads, 821 fC
 
 ![frequency against control current](curve.png)
 
-The curve comes from the curve bench at each corner, extracted. The frequency rises a little slower than the
+The points come from the curve bench at each corner and the dashed lines from the frequency model
+with the parameters of the model bench at the same corner, both with the leaves extracted. Between
+16 and 160 nA the model stays within 0.7 % of the curve bench's points at tt. The frequency rises a little slower than the
 current, because the comparator's trip rises by 103 to 127 mV over the decade (comparator block bench).
 
 ## Waveforms
@@ -94,6 +96,71 @@ current, because the comparator's trip rises by 103 to 127 mV over the decade (c
 ![waveforms at 16 and 160 nA](waveforms.png)
 
 The waveforms are the last two periods of the freq bench at tt, extracted.
+
+## Frequency model
+
+`gtosc/model.py` gives the period as the ramp from the reset level to the comparator's static trip,
+the comparator's delay and the reset pulse:
+
+    T = C (Vtrip - Vrst) / (k_chg I - I_leak) + t_cmp + t_os,    f = 1 / T
+
+C is every capacitance on vc (the MIM, XMN1's gate, the reset switch, the mirror's drain and the
+wiring), averaged over the swing. Vrst = R_on k_chg I + V_inject, where V_inject is the step that
+the switch leaves as rst falls. t_cmp = C V_od / (k_chg I - I_leak), the time the ramp takes to pass
+the static trip by the overdrive V_od at which rst rises, and t_os = Q_os / (k_os I) + t_fixed. A
+parameter that changes with the current is taken at 16 and 160 nA and interpolated along ln I. The
+model holds at the supply and temperature of the runs that set its parameters.
+
+The model bench (`python3 -m gtosc.modelbench`, bench model in `signoff/gt_osc.toml`) writes and
+runs its own decks at the corner that signoff sets, on the extracted leaves:
+
+| deck | blocks | sets |
+|---|---|---|
+| mirror | gt_mirror on the bench sink | k_chg along vc, k_os, the control current of each run |
+| trip | gt_comparator, icmp from gt_mirror, DC sweep of vc | Vtrip |
+| timing | all five blocks, two ramps and three pulses at each current | Vrst, V_od, Q_os, t_fixed |
+| capacitance | gt_ramp and gt_comparator on vc, AC from Vrst to Vtrip | C, I_leak, R_on |
+| oscillator | gt_osc as in the freq bench | f16_tran_khz, f160_tran_khz |
+
+It writes the parameters to `model_parameters.txt` in its run folder, reads them back and prints the
+model's frequency at the control current that the whole oscillator drew, beside the transistors'.
+
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| model against transistors at 16 nA (%) | 3 | 0.14 | 0.15 | 0.14 |
+| model against transistors at 160 nA (%) | 3 | 0.34 | 0.29 | 0.34 |
+| C, 16 nA (fF) | | 1100 | 1221 | 986 |
+| Vtrip at 16 and 160 nA (mV) | | 444, 544 | 490, 583 | 380, 493 |
+| V_od at 16 and 160 nA (mV) | | 61.8, 78.3 | 58.2, 73.2 | 66.5, 84.2 |
+| Q_os (fC) and t_fixed (ns) | | 17.4, 68.8 | 18.3, 122.9 | 15.2, 77.0 |
+
+The figures are from the model bench at each corner with the leaves extracted. The comparator's
+delay is 10 to 13 % of the period at 16 nA, because the ramp must pass the static trip by about 60 mV
+before x falls, so the model keeps it as its own term.
+
+## Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter
+is an estimate from .noise, made by `gtosc/jitter.py` within the model bench at each corner. It biases
+the mirror and the comparator at their operating points at 16 nA, integrates the .noise spectra of
+the charging copy over one ramp, the comparator copy and the comparator's input at the trip over the
+comparator's bandwidth, the one-shot copy over the pulse, and adds the reset's kT/C on vc. The control
+current comes from an ideal source in these decks, so the chip's own current noise is not included,
+and the reset switch's leakage noise during the ramp is not counted.
+
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| period jitter, rms over the period, estimate (%) | 0.1, stretch | 0.052 | 0.046 | 0.064 |
+| charging copy over the ramp (%) | | 0.041 | 0.037 | 0.047 |
+| comparator at the trip (%) | | 0.024 | 0.020 | 0.032 |
+| one-shot copy over the pulse (%) | | 0.013 | 0.011 | 0.017 |
+| comparator copy (%) | | 0.012 | 0.010 | 0.018 |
+| reset kT/C (%) | | 0.011 | 0.009 | 0.014 |
+
+The figures are from the model bench at each corner, with the leaves extracted, and agree with the
+first runs of `python3 -m gtosc.jitter` by hand. Every integral runs from 1 Hz to 100 MHz, and the
+comparator's bandwidth is taken as 1 / (2 t_cmp,static), where t_cmp,static is the time the ramp takes
+from the DC trip to the trip in the oscillator.
 
 ## Start-up and mode changes
 
@@ -129,7 +196,7 @@ be the chip's substrate ground.
 
 ## Not yet characterised
 
-The frequency model with its agreement to the transistors is not built yet. The jitter estimate
-(`python3 -m gtosc.jitter`, see the README) runs by hand, and no bench prints it yet. The step and
-curve benches have not been run on the extracted core. These stand in `signoff/pending` or are
-stated here.
+The model holds at the supply and temperature of the corner whose runs set its parameters. It does
+not yet carry the supply and temperature dependence between corners. The step and curve benches
+have not been run on the extracted core, and the step bench not on the extracted leaves. These stand
+in `signoff/pending` or are stated here.
