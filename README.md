@@ -49,7 +49,8 @@ The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) an
 1.98 V, 70 C, passives low).
 
 Each figure below is from `signoff sim CONFIG BENCH --corner CORNER --out build/runs/...` on the
-bench named in the table, one corner a run, on the final drawing. "Extracted" is the leaves extracted
+bench named in the table, one corner a run, on the final drawing, and the rows agree with the
+`signoff run` of both configurations in CI. "Extracted" is the leaves extracted
 (`signoff/gt_osc.toml`). The schematic figure follows in parentheses, from the same bench on the
 schematic with its estimated wire loads, in the runs made before the drawing.
 
@@ -65,7 +66,7 @@ schematic with its estimated wire loads, in the runs made before the drawing.
 | vc at the end of rst, 160 nA (mV) | freq | | -5.1 (-4.2) | 0.3 (-1.1) | -8.3 (-5.7) |
 | charge beyond the two mirror branches (% of C times the swing) | freq | 50, stretch | 148 (65) | 114 (49) | 211 (95) |
 | spurious clk edges after a 100 us ramp at 48 and 160 nA | edges | 0 | 0 | 0 | 0 |
-| period repeat at 160 nA after a 100 us ramp (%) | edges | 0.1 | 0.009 (0.023) | 0.006 (0.022) | 0.017 (0.043) |
+| period repeat at 160 nA after a 100 us ramp (%) | edges | 0.1 | 0.002 (0.023) | 0.006 (0.022) | 0.018 (0.043) |
 | trip falling after rst rises (ns) | comparator | 10 | 3.95 (1.15) | 5.98 (1.76) | 2.52 (0.74) |
 | supply shift 1.62 to 1.98 V at 27 C (%) | supply | 3 | 0.62 (0.50) | 0.31 (0.54) | 0.51 (0.48) |
 | drift 0 to 70 C (%) | temp | 30 | 13.5 (15.2) | 13.5 (14.8) | 13.8 (15.4) |

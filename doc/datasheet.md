@@ -66,7 +66,7 @@ fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 | smallest gap between phi1 and phi2 at half the supply, extracted | freq | 5 | 340 | 421 | 319 | ns |
 | vc when rst falls at 160 nA, extracted | freq | | -5.1 | 0.3 | -8.3 | mV |
 | spurious clk edges after a 100 us supply ramp at 48 and 160 nA, extracted | edges | 0 | 0 | 0 | 0 | |
-| period repeat at 160 nA after a 100 us supply ramp, extracted | edges | 0.1 | 0.009 | 0.006 | 0.017 | % |
+| period repeat at 160 nA after a 100 us supply ramp, extracted | edges | 0.1 | 0.002 | 0.006 | 0.018 | % |
 | trip falling after rst rises, extracted | comparator | 10 | 3.95 | 5.98 | 2.52 | ns |
 | frequency change from 1.62 to 1.98 V at 27 C, extracted | supply | 3 | 0.62 | 0.31 | 0.51 | % |
 | frequency drift from 0 to 70 C, extracted | temp | 30 | 13.5 | 13.5 | 13.8 | % |
