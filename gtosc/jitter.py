@@ -12,7 +12,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from gtosc import MeasureError  # noqa: E402
+from gtosc import MeasureError, read_text  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 NOISE_CELLS = ("gt_mirror", "gt_ramp", "gt_comparator")
@@ -132,12 +132,7 @@ def total(parts):
 def read_raw(path):
     """Read the real vectors of an ngspice ASCII raw file into arrays by name."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path)
 
     # Split the header from the values
     head, marker, body = text.partition("\nValues:\n")
@@ -354,10 +349,7 @@ echo "trip_v = $&trip"
 
 def silent_resistors(netlist, cells=NOISE_CELLS):
     """Poly resistors in `cells`, whose voltage-dependent body makes no noise in .noise."""
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise MeasureError(f"{netlist}: cannot be read ({error})") from None
+    text = read_text(netlist, "netlist")
     found = []
     cell = None
     for line in text.lower().splitlines():

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, fields
 from pathlib import Path
 
-from gtosc import MeasureError
+from gtosc import MeasureError, read_text
 
 
 @dataclass(frozen=True)
@@ -140,12 +140,7 @@ def write(path, p):
 def read(path):
     """Read a parameter file written by write()."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: parameter file not found") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+    text = read_text(path, "parameter file")
 
     # Parse the lines
     values = {}

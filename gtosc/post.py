@@ -10,7 +10,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from gtosc import MeasureError, measure, wave  # noqa: E402
+from gtosc import MeasureError, measure, read_text, wave  # noqa: E402
 
 COUNT = 4
 SETTLED_COUNT = 8
@@ -191,12 +191,7 @@ def edges(folder, vdd):
 def _step_times(folder):
     name = "step_times.txt"
     print(f"reading {name}", flush=True)
-    try:
-        lines = (folder / name).read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{folder / name}: file not found") from None
-    except OSError as error:
-        raise MeasureError(f"{folder / name}: cannot be read ({error.strerror})") from None
+    lines = read_text(folder / name).splitlines()
     times = {}
     for number, line in enumerate(lines, 1):
         if not line.strip():

@@ -4,20 +4,14 @@ from pathlib import Path
 
 import numpy as np
 
-from gtosc import MeasureError
+from gtosc import MeasureError, read_text
 
 
 def read(path, names, scale="time"):
     """Read the columns `scale` and `names` of an ngspice wrdata file into arrays."""
     path = Path(path)
 
-    # Load the text
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file not found") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+    text = read_text(path)
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: empty file")

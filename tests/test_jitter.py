@@ -229,5 +229,5 @@ def test_poly_resistor_in_a_noise_cell_fails(tmp_path):
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(MeasureError, match="cannot be read"):
+    with pytest.raises(MeasureError, match="netlist not found"):
         jitter.silent_resistors(tmp_path / "cells.spice")
