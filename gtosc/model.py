@@ -1,7 +1,7 @@
 # Frequency model
 
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, make_dataclass
 from pathlib import Path
 
 from gtosc import MeasureError, read_text
@@ -41,34 +41,12 @@ TABLE = (
 UNITS = {parameter.name: parameter for parameter in TABLE}
 
 
-@dataclass(frozen=True)
-class Parameters:
-    vdd_v: float
-    temp_c: float
-    i16_na: float
-    i160_na: float
-    c16_ff: float
-    c160_ff: float
-    kchg16: float
-    kchg160: float
-    leak_pa: float
-    vtrip16_mv: float
-    vtrip160_mv: float
-    ron_kohm: float
-    vinject_mv: float
-    vod16_mv: float
-    vod160_mv: float
-    kos16: float
-    kos160: float
-    qos_fc: float
-    tos_fixed_ns: float
-
-    def si(self, name):
-        return getattr(self, name) * UNITS[name].scale
+def _si(self, name):
+    return getattr(self, name) * UNITS[name].scale
 
 
-if [field.name for field in fields(Parameters)] != [parameter.name for parameter in TABLE]:
-    raise RuntimeError("the parameter table and the Parameters fields differ")
+# One field for each row of the table, in its order, with si(name) giving the value in SI units
+Parameters = make_dataclass("Parameters", [(parameter.name, float) for parameter in TABLE], frozen=True, namespace={"si": _si})
 
 
 def _between(p, current, low, high):
