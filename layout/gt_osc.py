@@ -13,7 +13,7 @@ LAYERS = {
     "capm": (89, 44), "hvtp": (78, 44), "lvtn": (125, 44), "nsdm": (93, 44), "psdm": (94, 20),
     "npc": (95, 20), "urpm": (79, 20),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABELS = {"met2": (69, 5), "met3": (70, 5)}
 GRID = 0.005
 
 # Channel geometry: met1 stubs 0.26 wide rise from every terminal to a met2 track 0.3 high
@@ -378,7 +378,6 @@ def oneshot(library):
     y = band.height + 1.2
     for x, yy, net in resistor(cell, pulldown - 63.08, y, 60, ("vss", "pulldown")):
         track = band.tracks[net]
-        x = min(max(x, pulldown - 0.9), pulldown) if net == "pulldown" else x
         rect(cell, "met1", x - STUB / 2, track - 0.16, x + STUB / 2, yy)
         square(cell, "via1", x, track, 0.15)
         low, high = band.spans[net]
