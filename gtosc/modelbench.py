@@ -11,7 +11,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from gtosc import MeasureError, jitter, measure, model, wave  # noqa: E402
+from gtosc import MeasureError, jitter, measure, model, read_text, wave  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CURRENTS = (16, 160)
@@ -202,38 +202,6 @@ wrdata timing160.txt vc rst
 .endc
 .end
 """
-
-OSCILLATOR = SUPPLIES + """
-xsink iin_sink ref 0 gt_sink
-viin iin iin_sink 0
-xdut vdd 0 iin clk phi1 phi2 gt_osc
-cclk clk 0 20f
-cphi1 phi1 0 20f
-cphi2 phi2 0 20f
-.ic v(xdut.vc)=0 v(xdut.trip)={vdd}
-.save v(clk) i(viin)
-
-.control
-option method=gear
-option reltol=1e-4
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-
-* run lengths and steps of the freq bench
-echo "running 16 nA"
-tran 10n 540u 0 2n
-let iin = i(viin)
-wrdata osc16.txt clk iin
-echo "running 160 nA"
-alter iref dc=160n
-tran 1n 66u
-let iin = i(viin)
-wrdata osc160.txt clk iin
-.endc
-.end
-"""
-
 
 class Bench:
     def __init__(self):
@@ -468,9 +436,15 @@ def parameters(bench):
     return model.check(model.Parameters(**values)), measured
 
 
+def freq_deck():
+    """The freq bench's deck without its title and includes, which the model bench supplies."""
+    lines = read_text(ROOT / "benches" / "freq.sp").splitlines()[1:]
+    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+
+
 def oscillator(bench, current):
     """Frequency of the whole oscillator and its mean control current over the last periods."""
-    name = f"osc{current}.txt"
+    name = f"freq{current}.txt"
     waves = bench.read(name, ["clk", "iin"])
     try:
         t = waves["time"]
@@ -491,7 +465,7 @@ def main():
         found = model.read(path)
 
         # Whole oscillator at both currents
-        bench.run("oscillator", "whole oscillator", OSCILLATOR, includes=[ROOT / "cells" / "gt_osc.spice"])
+        bench.run("oscillator", "whole oscillator, the freq bench's deck", freq_deck(), includes=[ROOT / "cells" / "gt_osc.spice"])
         figures = []
         errors = {}
         for current in CURRENTS:

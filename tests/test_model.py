@@ -125,7 +125,7 @@ def test_missing_result_file_fails(tmp_path, monkeypatch):
 def test_garbled_result_file_fails(tmp_path, monkeypatch):
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* empty\n")
-    (tmp_path / "osc16.txt").write_text(" time clk iin\n 0 0 1e-8\n 1e-6 high 1e-8\n")
+    (tmp_path / "freq16.txt").write_text(" time clk iin\n 0 0 1e-8\n 1e-6 high 1e-8\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))

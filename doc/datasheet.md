@@ -120,7 +120,7 @@ runs its own decks at the corner that signoff sets, on the extracted leaves:
 | trip | gt_comparator, icmp from gt_mirror, DC sweep of vc | Vtrip |
 | timing | all five blocks, two ramps and three pulses at each current | Vrst, V_od, Q_os, t_fixed |
 | capacitance | gt_ramp and gt_comparator on vc, AC from Vrst to Vtrip | C, I_leak, R_on |
-| oscillator | gt_osc as in the freq bench | f16_tran_khz, f160_tran_khz |
+| oscillator | gt_osc, on the freq bench's own deck | f16_tran_khz, f160_tran_khz |
 
 It writes the parameters to `model_parameters.txt` in its run folder, reads them back and prints the
 model's frequency at the control current that the whole oscillator drew, beside the transistors'.
