@@ -1,6 +1,9 @@
 # Oscillator waveform tools
 
+import re
 from pathlib import Path
+
+PROBLEM = re.compile(r"error|fail|not available|could not|too small|singular|aborted", re.IGNORECASE)
 
 
 class MeasureError(Exception):
@@ -16,3 +19,11 @@ def read_text(path, kind="file"):
         raise MeasureError(f"{path}: {kind} not found") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot be read ({getattr(error, 'strerror', None) or error})") from None
+
+
+def check_log(text, deck):
+    """Raise a MeasureError with the first line of an ngspice log that reports a problem."""
+    problem = PROBLEM.search(text)
+    if problem:
+        line = text[text.rfind("\n", 0, problem.start()) + 1 : text.find("\n", problem.start())]
+        raise MeasureError(f"deck {deck}: {line.strip()}")

@@ -12,7 +12,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from gtosc import MeasureError, read_text  # noqa: E402
+from gtosc import MeasureError, check_log, read_text  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 NOISE_CELLS = ("gt_mirror", "gt_ramp", "gt_comparator")
@@ -373,6 +373,7 @@ def _ngspice(folder, deck, text):
     (folder / (path.stem + ".log")).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"{deck}: ngspice exited with {result.returncode}")
+    check_log(result.stdout + result.stderr, deck)
     return result.stdout
 
 

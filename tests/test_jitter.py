@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from cases import spectra
-from gtosc import MeasureError, jitter
+from gtosc import MeasureError, check_log, jitter
 
 WHITE = 1e-27
 
@@ -231,3 +231,11 @@ def test_poly_resistor_in_a_noise_cell_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasureError, match="netlist not found"):
         jitter.silent_resistors(tmp_path / "cells.spice")
+
+
+def test_log_with_a_problem_fails():
+    check_log("Circuit: noise\nDoing analysis at TEMP = 27.000000\nlevel_v = 1.8\n", "noise.sp")
+    with pytest.raises(MeasureError, match="deck noise.sp: Error: no such vector ichg_a"):
+        check_log("Circuit: noise\nError: no such vector ichg_a\nlevel_v = 1.8\n", "noise.sp")
+    with pytest.raises(MeasureError, match="deck timing.sp: doAnalyses: TRAN:  Timestep too small"):
+        check_log("doAnalyses: TRAN:  Timestep too small\n", "timing.sp")
