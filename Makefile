@@ -48,9 +48,12 @@ plots: layout
 	for corner in tt slow_cold fast_hot; do \
 	  signoff sim signoff/gt_osc.toml curve --corner $$corner --out build/signoff/gt_osc.sim.curve_$$corner || exit 1; \
 	  signoff sim signoff/gt_osc.toml model --corner $$corner --out build/signoff/gt_osc.sim.model_$$corner || exit 1; \
+	  signoff sim signoff/gt_osc.toml supply --corner $$corner --out build/signoff/gt_osc.sim.supply_$$corner || exit 1; \
+	  signoff sim signoff/gt_osc.toml temp --corner $$corner --out build/signoff/gt_osc.sim.temp_$$corner || exit 1; \
 	done
 	$(PYTHON) -m gtosc.plot waves build/signoff/gt_osc.sim.freq/spec/freq/tt 1.8 doc/waveforms.png
 	$(PYTHON) -m gtosc.plot curve $(foreach corner,tt slow_cold fast_hot,build/signoff/gt_osc.sim.curve_$(corner)/spec/curve/$(corner) build/signoff/gt_osc.sim.model_$(corner)/spec/model/$(corner)/model_parameters.txt) doc/curve.png
+	$(PYTHON) -m gtosc.plot range $(foreach corner,tt slow_cold fast_hot,build/signoff/gt_osc.sim.supply_$(corner)/spec/supply/$(corner)_temp_27 build/signoff/gt_osc.sim.temp_$(corner)/spec/temp/$(corner) build/signoff/gt_osc.sim.model_$(corner)/spec/model/$(corner)/model_parameters.txt) doc/range.png
 	$(PYTHON) layout/plot.py build/gds/gt_osc.gds doc/layout.png
 
 # Run the block benches and the freq and edges benches at the four crossings, and the freq bench on the

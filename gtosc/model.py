@@ -4,6 +4,8 @@ import math
 from dataclasses import dataclass, make_dataclass
 from pathlib import Path
 
+import numpy as np
+
 from gtosc import MeasureError, read_text
 
 
@@ -100,31 +102,92 @@ def period(p, current):
     return ramp_time(p, current) + comparator_time(p, current) + oneshot_time(p, current)
 
 
-def frequency(p, current, vdd=None, temp=None):
-    """f = 1/T at the control current I (A), in Hz, at the supply and temperature of the parameters."""
-    if vdd is not None and abs(vdd - p.vdd_v) > 1e-3:
-        raise ValueError(f"the parameters hold at {p.vdd_v} V, not at {vdd} V")
-    if temp is not None and abs(temp - p.temp_c) > 0.05:
-        raise ValueError(f"the parameters hold at {p.temp_c} C, not at {temp} C")
-    return 1 / period(p, current)
+@dataclass(frozen=True)
+class Model:
+    """Parameters at the corner, and at the other supplies and temperatures of the corner's process."""
+
+    corner: Parameters
+    supply: tuple  # at the corner's temperature, by rising supply, the corner among them
+    temperature: tuple  # at the corner's supply, by rising temperature, the corner among them
 
 
-def write(path, p):
-    """Write the parameters as 'name = number' lines."""
-    lines = [f"{parameter.name} = {getattr(p, parameter.name):.9g}" for parameter in TABLE]
-    Path(path).write_text("\n".join(lines) + "\n")
+def _along(points, axis, name, level):
+    levels = [getattr(point, axis) for point in points]
+    return float(np.interp(level, levels, [getattr(point, name) for point in points]))
+
+
+def at(m, vdd=None, temp=None):
+    """The parameters at vdd (V) and temp (C): the corner's, moved along the supply and along the temperature.
+
+    The two moves add, so the model holds no term in supply times temperature. The leakage rises
+    exponentially with temperature, but at under 1e-4 of ichg its piecewise-linear course is enough.
+    """
+    corner = m.corner
+    vdd = corner.vdd_v if vdd is None else vdd
+    temp = corner.temp_c if temp is None else temp
+    low, high = m.supply[0].vdd_v, m.supply[-1].vdd_v
+    if not low - 1e-3 <= vdd <= high + 1e-3:
+        raise ValueError(f"the model holds from {low} to {high} V, not at {vdd} V")
+    low, high = m.temperature[0].temp_c, m.temperature[-1].temp_c
+    if not low - 0.05 <= temp <= high + 0.05:
+        raise ValueError(f"the model holds from {low} to {high} C, not at {temp} C")
+    values = {"vdd_v": vdd, "temp_c": temp}
+    for parameter in TABLE[2:]:
+        name = parameter.name
+        here = getattr(corner, name)
+        values[name] = here + (_along(m.supply, "vdd_v", name, vdd) - here) + (_along(m.temperature, "temp_c", name, temp) - here)
+    return check(Parameters(**values))
+
+
+def frequency(m, current, vdd=None, temp=None):
+    """f = 1/T at the control current I (A), in Hz, at vdd (V) and temp (C), the corner's by default."""
+    return 1 / period(at(m, vdd, temp), current)
+
+
+def build(points):
+    """Sort parameter sets into a Model: the first is the corner, and each other one shares its supply or temperature."""
+    corner = points[0]
+    supply = sorted((point for point in points if abs(point.temp_c - corner.temp_c) <= 0.05), key=lambda point: point.vdd_v)
+    temperature = sorted((point for point in points if abs(point.vdd_v - corner.vdd_v) <= 1e-3), key=lambda point: point.temp_c)
+    for point in points:
+        if point not in supply and point not in temperature:
+            raise MeasureError(f"the point at {point.vdd_v} V and {point.temp_c} C shares neither supply nor temperature with the corner")
+    for axis, line, unit, tolerance in ((supply, "vdd_v", "V", 1e-3), (temperature, "temp_c", "C", 0.05)):
+        levels = [getattr(point, line) for point in axis]
+        for lower, upper in zip(levels, levels[1:]):
+            if upper - lower <= tolerance:
+                raise MeasureError(f"two points lie at {upper} {unit} on the same axis")
+    return Model(corner, tuple(supply), tuple(temperature))
+
+
+def write(path, points):
+    """Write parameter sets as blocks of 'name = number' lines, the corner's first."""
+    blocks = ["\n".join(f"{parameter.name} = {getattr(point, parameter.name):.9g}" for parameter in TABLE) for point in points]
+    Path(path).write_text("\n\n".join(blocks) + "\n")
 
 
 def read(path):
-    """Read a parameter file written by write()."""
+    """Read a parameter file written by write() into a Model."""
     path = Path(path)
     text = read_text(path, "parameter file")
 
+    # Split into blocks at blank lines
+    blocks = [[]]
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.strip():
+            blocks[-1].append((number, line))
+        elif blocks[-1]:
+            blocks.append([])
+    blocks = [block for block in blocks if block]
+    if not blocks:
+        raise MeasureError(f"{path}: missing parameter {TABLE[0].name}")
+    return build([_parameters(path, block) for block in blocks])
+
+
+def _parameters(path, block):
     # Parse the lines
     values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
+    for number, line in block:
         name, equals, number_text = line.partition("=")
         name = name.strip()
         if not equals or not name:
@@ -132,7 +195,7 @@ def read(path):
         if name not in UNITS:
             raise MeasureError(f"{path}: line {number} names an unknown parameter {name!r}")
         if name in values:
-            raise MeasureError(f"{path}: parameter {name} appears more than once")
+            raise MeasureError(f"{path}: parameter {name} appears more than once in the block of line {block[0][0]}")
         try:
             value = float(number_text)
         except ValueError:
@@ -144,7 +207,7 @@ def read(path):
     # Check completeness
     missing = [parameter.name for parameter in TABLE if parameter.name not in values]
     if missing:
-        raise MeasureError(f"{path}: missing parameter {', '.join(missing)}")
+        raise MeasureError(f"{path}: missing parameter {', '.join(missing)} in the block of line {block[0][0]}")
     return check(Parameters(**values))
 
 

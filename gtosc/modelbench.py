@@ -1,5 +1,6 @@
 # Model bench
 
+import copy
 import os
 import re
 import subprocess
@@ -11,7 +12,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from gtosc import MeasureError, jitter, measure, model, read_text, wave  # noqa: E402
+from gtosc import MeasureError, check_log, jitter, measure, model, post, read_text, wave  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CURRENTS = (16, 160)
@@ -23,7 +24,10 @@ RAMP_POINTS = 12
 NEAR_TRIP = (0.04, 0.025, 0.015, 0.01, 0.006, 0.004, 0.0025, 0.0015, 0.001)
 SWEEP = "v-sweep"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-PROBLEM = re.compile(r"error|fail|not available|could not|too small|singular|aborted", re.IGNORECASE)
+# The specification's ranges, whose ends the model takes its supply and temperature points at
+SUPPLY_RANGE = (1.62, 1.98)
+TEMPERATURE_RANGE = (0.0, 70.0)
+ANALYSIS_TEMP = re.compile(r"analysis at TEMP = (\S+)")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 # Wiring on vc in the extracted cells, by cell and its own name for the node
@@ -223,12 +227,26 @@ class Bench:
         self.temp = _number("SIGNOFF_TEMP", environment["SIGNOFF_TEMP"])
         if self.vdd <= 0:
             raise MeasureError(f"SIGNOFF_VDD {self.vdd} is not a positive voltage")
+        self.moved = False
         (self.folder / ".spiceinit").write_text(SPICEINIT)
+
+    def point(self, vdd, temp):
+        """The same bench at another supply and temperature of the corner's process, in a folder of its own."""
+        other = copy.copy(self)
+        other.vdd, other.temp, other.moved = vdd, temp, True
+        other.folder = self.folder / f"point_{vdd:g}V_{temp:g}C"
+        other.folder.mkdir(exist_ok=True)
+        (other.folder / ".spiceinit").write_text(SPICEINIT)
+        return other
 
     def run(self, name, title, body, includes=()):
         """Write a deck into the run folder, run ngspice on it and return the figures it printed."""
         files = [self.header, self.netlist, *includes, ROOT / "benches" / "fixture.spice"]
-        lines = [f"gt_osc model: {title}", *(f".include {path}" for path in files), body]
+        lines = [f"gt_osc model: {title}", *(f".include {path}" for path in files)]
+        if self.moved:
+            # Set the point's supply and temperature after the header, because ngspice keeps the last of each
+            lines += [f".param vdd={self.vdd:g}", f".temp {self.temp:g}"]
+        lines.append(body)
         (self.folder / f"{name}.sp").write_text("\n".join(lines))
         print(f"running deck {name}", flush=True)
         with open(self.folder / f"{name}.log", "w") as log:
@@ -236,10 +254,10 @@ class Bench:
         text = (self.folder / f"{name}.log").read_text()
         if result.returncode != 0:
             raise MeasureError(f"deck {name}: ngspice exited with {result.returncode}, see {name}.log")
-        problem = PROBLEM.search(text)
-        if problem:
-            line = text[text.rfind("\n", 0, problem.start()) + 1 : text.find("\n", problem.start())]
-            raise MeasureError(f"deck {name}: {line.strip()}")
+        check_log(text, name)
+        temperatures = {float(value) for value in ANALYSIS_TEMP.findall(text)}
+        if not temperatures or any(abs(value - self.temp) > 0.05 for value in temperatures):
+            raise MeasureError(f"deck {name}: ran at {sorted(temperatures)} C, not at {self.temp} C")
         figures = {}
         for key, value in FIGURE.findall(text):
             try:
@@ -339,7 +357,7 @@ def cycle(waves, vdd, trip):
 
 
 def parameters(bench):
-    """Run the block decks at the corner and derive the model's parameters."""
+    """Run the block decks at the bench's supply and temperature and derive the model's parameters there."""
     corner = {"vdd_v": bench.vdd, "temp_c": bench.temp}
 
     # Mirror ratios over vc and the supply
@@ -456,10 +474,41 @@ def oscillator(bench, current):
     return frequency, iin
 
 
+def points(vdd, temp):
+    """The corner, then the ends of the supply and temperature ranges that differ from it, each along one axis."""
+    supplies = [(level, temp) for level in SUPPLY_RANGE if abs(level - vdd) > 1e-3]
+    temperatures = [(vdd, level) for level in TEMPERATURE_RANGE if abs(level - temp) > 0.05]
+    return [(vdd, temp), *supplies, *temperatures]
+
+
+def across(found, vdd):
+    """The model's f at 16 nA from the bench sink, at the supply and temp benches' points, in kHz, and their spreads in %."""
+    # Supply bench at 27 C, temp bench at the corner's supply
+    places = [(f"vdd{label}", level, 27.0) for label, level in post.SUPPLY_FILES.items()]
+    places += [(f"temp{label}", vdd, float(label)) for label in post.TEMPERATURES]
+    figures = []
+    for label, at_vdd, at_temp in places:
+        here = model.at(found, at_vdd, at_temp)
+        figures.append((f"model_f16_{label}_khz", model.frequency(found, here.si("i16_na"), at_vdd, at_temp) / 1e3))
+    supply = [value for name, value in figures if name.startswith("model_f16_vdd")]
+    temperature = [value for name, value in figures if name.startswith("model_f16_temp")]
+    figures.append(("model_shift_pct", measure.spread_pct(supply, dict(figures)["model_f16_vdd180_khz"])))
+    figures.append(("model_drift_pct", measure.drift_pct(temperature)))
+    return figures
+
+
 def main():
     try:
         bench = Bench()
-        found, measured = parameters(bench)
+
+        # Block runs at the corner and along its supply and temperature
+        found = []
+        for index, (vdd, temp) in enumerate(points(bench.vdd, bench.temp)):
+            print(f"block runs at {vdd:g} V and {temp:g} C", flush=True)
+            here, others = parameters(bench.point(vdd, temp) if index else bench)
+            found.append(here)
+            if not index:
+                measured = others
         path = bench.folder / "model_parameters.txt"
         model.write(path, found)
         found = model.read(path)
@@ -474,6 +523,7 @@ def main():
             errors[current] = 100 * abs(predicted - transistors) / transistors
             figures += [(f"f{current}_model_khz", predicted / 1e3), (f"f{current}_tran_khz", transistors / 1e3)]
             figures.append((f"iin{current}_na", iin * 1e9))
+        figures += across(found, bench.vdd)
 
         # Estimate the period jitter at 16 nA from .noise, since ngspice has no periodic noise analysis
         noise = jitter.run(bench.folder / "jitter", bench.header, bench.netlist, bench.vdd, bench.temp)
@@ -487,7 +537,7 @@ def main():
     for name, value in figures:
         print(f"{name} = {value:.7g}")
     for parameter in model.TABLE[2:]:
-        print(f"{parameter.name} = {getattr(found, parameter.name):.7g}")
+        print(f"{parameter.name} = {getattr(found.corner, parameter.name):.7g}")
     for name, value in measured.items():
         print(f"{name} = {value:.7g}")
     return 0

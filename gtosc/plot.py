@@ -115,14 +115,64 @@ def curve(folders, vdd, output, models=()):
     return found
 
 
+def across(supply_folders, temperature_folders, models, output):
+    """Plot f at 16 nA against temperature and supply: each model as a line, each supply or temp run as points."""
+    import matplotlib.pyplot as plt
+
+    from gtosc import model, post
+
+    fig, (hot, high) = plt.subplots(1, 2, figsize=(7, 3.8), dpi=80, sharey=True)
+    colours = {}
+    for path in map(Path, models):
+        print(f"reading {path}", flush=True)
+        found = model.read(path)
+        corner = path.parent.name
+        vdd = found.corner.vdd_v
+
+        # Model at the bench sink's 16 nA, which moves a little with the supply and temperature
+        temperatures = np.linspace(0, 70, 36)
+        frequencies = [model.frequency(found, model.at(found, vdd, temp).si("i16_na"), vdd, temp) / 1e3 for temp in temperatures]
+        (line,) = hot.plot(temperatures, frequencies, linewidth=1, linestyle="--", label=f"{corner}, model")
+        colours[corner] = line.get_color()
+        supplies = np.linspace(1.62, 1.98, 19)
+        frequencies = [model.frequency(found, model.at(found, level, 27).si("i16_na"), level, 27) / 1e3 for level in supplies]
+        high.plot(supplies, frequencies, linewidth=1, linestyle="--", color=line.get_color(), label=f"{corner}, model")
+
+    # Points of the temp and supply benches, measured as their post steps measure them
+    for folder in map(Path, temperature_folders):
+        print(f"reading {folder}", flush=True)
+        figures = post.temp(folder, CORNER_VDD[folder.name])[:-1]
+        hot.plot([float(label) for label in post.TEMPERATURES], [value for _, value in figures], marker="o", markersize=3, linewidth=0, color=colours.get(folder.name), label=f"{folder.name}, transistors")
+    for folder in map(Path, supply_folders):
+        print(f"reading {folder}", flush=True)
+        corner = folder.name.removesuffix("_temp_27")
+        figures = post.supply(folder, CORNER_VDD[corner])[:-1]
+        high.plot(list(post.SUPPLY_FILES.values()), [value for _, value in figures], marker="o", markersize=3, linewidth=0, color=colours.get(corner), label=f"{corner}, transistors")
+
+    # Label the axes
+    hot.set_xlabel("temperature (C), corner supply", fontsize=9)
+    high.set_xlabel("supply (V), 27 C", fontsize=9)
+    hot.set_ylabel("frequency at 16 nA (kHz)", fontsize=9)
+    for axis in (hot, high):
+        axis.tick_params(labelsize=8)
+        axis.grid(alpha=0.3)
+    handles, labels = hot.get_legend_handles_labels()
+    fig.legend(handles, labels, loc="lower center", ncol=3, fontsize=7)
+    fig.suptitle("gt_osc, leaf cells extracted, frequency against temperature and supply", fontsize=9)
+    fig.tight_layout(rect=(0, 0.14, 1, 1))
+    fig.savefig(output)
+    plt.close(fig)
+
+
 CORNER_VDD = {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 3 or argv[0] not in ("waves", "curve") or (argv[0] == "waves" and len(argv) != 4):
+    if len(argv) < 3 or argv[0] not in ("waves", "curve", "range") or (argv[0] == "waves" and len(argv) != 4):
         print("usage: python3 -m gtosc.plot waves RUN_FOLDER VDD OUTPUT.png", file=sys.stderr)
         print("       python3 -m gtosc.plot curve RUN_FOLDER... [MODEL_PARAMETERS.txt...] OUTPUT.png", file=sys.stderr)
+        print("       python3 -m gtosc.plot range SUPPLY_OR_TEMP_FOLDER... MODEL_PARAMETERS.txt... OUTPUT.png", file=sys.stderr)
         return 2
     try:
         if argv[0] == "waves":
@@ -135,6 +185,19 @@ def main(argv=None):
             print(f"f16_khz = {f16:.3f}")
             print(f"f160_khz = {f160:.3f}")
             print(f"idd16_na = {idd16:.2f}")
+        elif argv[0] == "range":
+            inputs, output = argv[1:-1], argv[-1]
+            models = [path for path in inputs if path.endswith(".txt")]
+            supply = [path for path in inputs if (Path(path) / "supply_180.txt").is_file()]
+            temperature = [path for path in inputs if (Path(path) / "temp_27.txt").is_file()]
+            unknown = [path for path in inputs if path not in models + supply + temperature]
+            if unknown:
+                raise MeasureError(f"{unknown[0]} is neither a parameter file nor a supply or temp run folder")
+            names = [Path(path).name.removesuffix("_temp_27") for path in supply + temperature] + [Path(path).parent.name for path in models]
+            unknown = [name for name in names if name not in CORNER_VDD]
+            if unknown:
+                raise MeasureError(f"run folder {unknown[0]!r} is not named after a corner")
+            across(supply, temperature, models, output)
         else:
             inputs, output = argv[1:-1], argv[-1]
             models = [path for path in inputs if path.endswith(".txt")]

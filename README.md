@@ -133,7 +133,9 @@ is never committed. `make demo CORNER=fast_hot VDD=1.98` runs another corner. `m
 the block benches and the freq and edges benches at the four crossings of the corners, and the freq
 bench on the extracted core there, outside CI, and its results are recorded in `doc/crossings.md`.
 `make plots` redraws the committed plots. The frequency model, its bench and the jitter estimate are
-described in `doc/datasheet.md`.
+described in `doc/datasheet.md`. The model gives f(I, vdd, T) from 16 to 160 nA over 1.62 to 1.98 V
+and 0 to 70 C at each corner's process, and stays within 0.52 % of the supply and temp benches at
+their points (model, supply and temp benches at each corner, extracted leaves).
 
 ## Layout of the repository
 

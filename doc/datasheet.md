@@ -108,11 +108,21 @@ C is every capacitance on vc (the MIM, XMN1's gate, the reset switch, the mirror
 wiring), averaged over the swing. Vrst = R_on k_chg I + V_inject, where V_inject is the step that
 the switch leaves as rst falls. t_cmp = C V_od / (k_chg I - I_leak), the time the ramp takes to pass
 the static trip by the overdrive V_od at which rst rises, and t_os = Q_os / (k_os I) + t_fixed. A
-parameter that changes with the current is taken at 16 and 160 nA and interpolated along ln I. The
-model holds at the supply and temperature of the runs that set its parameters.
+parameter that changes with the current is taken at 16 and 160 nA and interpolated along ln I.
+
+Every parameter is also taken at the ends of the supply range (1.62 and 1.98 V) and of the
+temperature range (0 and 70 C) that differ from the corner's own, with one of the two moved at a
+time. Between these points a parameter is interpolated linearly, and its moves along the supply and
+along the temperature add, so the model holds no term in their product. It refuses a supply or a
+temperature outside its points. At tt the trip, which falls by about 1.1 mV/K at 16 nA, gives
+14.9 % of the 13.5 % drift from 0 to 70 C, and the other parameters together take back
+1.3 %. From 1.62 to 1.98 V the switch's injection alone would lower the frequency by 0.9 % and
+the one-shot's charge by 0.8 %, and the mirror ratio and the trip give back a little of that (model,
+each parameter moved alone, with the model bench's parameters at tt).
 
 The model bench (`python3 -m gtosc.modelbench`, bench model in `signoff/gt_osc.toml`) writes and
-runs its own decks at the corner that signoff sets, on the extracted leaves:
+runs its own decks on the extracted leaves, at the corner that signoff sets and at each supply and
+temperature point of that corner's process, in a folder of its own:
 
 | deck | blocks | sets |
 |---|---|---|
@@ -120,10 +130,11 @@ runs its own decks at the corner that signoff sets, on the extracted leaves:
 | trip | gt_comparator, icmp from gt_mirror, DC sweep of vc | Vtrip |
 | timing | all five blocks, two ramps and three pulses at each current | Vrst, V_od, Q_os, t_fixed |
 | capacitance | gt_ramp and gt_comparator on vc, AC from Vrst to Vtrip | C, I_leak, R_on |
-| oscillator | gt_osc, on the freq bench's own deck | f16_tran_khz, f160_tran_khz |
+| oscillator | gt_osc, on the freq bench's own deck, at the corner only | f16_tran_khz, f160_tran_khz |
 
-It writes the parameters to `model_parameters.txt` in its run folder, reads them back and prints the
-model's frequency at the control current that the whole oscillator drew, beside the transistors'.
+It writes the parameters to `model_parameters.txt` in its run folder, a block for each point with
+the corner's first, reads them back and prints the model's frequency at the control current that the
+whole oscillator drew at the corner, beside the transistors'.
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -137,6 +148,26 @@ model's frequency at the control current that the whole oscillator drew, beside 
 The figures are from the model bench at each corner with the leaves extracted. The comparator's
 delay is 10 to 13 % of the period at 16 nA, because the ramp must pass the static trip by about 60 mV
 before x falls, so the model keeps it as its own term.
+
+### Supply and temperature
+
+![frequency at 16 nA against temperature and supply](range.png)
+
+The model bench also prints the model's frequency at 16 nA from the bench sink at the points of the
+supply bench (1.62, 1.80 and 1.98 V at 27 C) and of the temp bench (0, 27 and 70 C at the corner's
+supply). The transistor figures in parentheses come from those two benches at the same corner.
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| frequency change from 1.62 to 1.98 V at 27 C, model (supply bench) (%) | 0.70 (0.62) | 0.14 (0.31) | 0.51 (0.51) |
+| frequency drift from 0 to 70 C, model (temp bench) (%) | 13.54 (13.52) | 13.59 (13.47) | 13.81 (13.78) |
+| largest difference from the transistors over the six points (%) | 0.26 | 0.50 | 0.52 |
+
+The figures are from `signoff sim` runs of the model, supply and temp benches at each corner, with the
+leaves extracted. At slow_cold and fast_hot, the points at 27 C and 1.80 V move both the supply and
+the temperature away from the corner, and these give the largest differences, because the model
+holds no term in their product. The model's supply change is a difference of a few tenths of a
+percent between points that each carry a model error of about 0.2 %, so it is no closer than that.
 
 ## Jitter estimate
 
@@ -158,7 +189,7 @@ and the reset switch's leakage noise during the ramp is not counted.
 | reset kT/C (%) | | 0.011 | 0.009 | 0.014 |
 
 The figures are from the model bench at each corner, with the leaves extracted, and agree with the
-first runs of `python3 -m gtosc.jitter` by hand. Every integral runs from 1 Hz to 100 MHz, and the
+runs of `python3 -m gtosc.jitter` on its own. Every integral runs from 1 Hz to 100 MHz, and the
 comparator's bandwidth is taken as 1 / (2 t_cmp,static), where t_cmp,static is the time the ramp takes
 from the DC trip to the trip in the oscillator.
 
@@ -196,7 +227,7 @@ be the chip's substrate ground.
 
 ## Not yet characterised
 
-The model holds at the supply and temperature of the corner whose runs set its parameters. It does
-not yet carry the supply and temperature dependence between corners. The step and curve benches
+The model holds no term in the product of the supply and temperature moves, and it has not been
+compared with the transistors at any process between the corners. The step and curve benches
 have not been run on the extracted core, and the step bench not on the extracted leaves. These stand
 in `signoff/pending` or are stated here.
