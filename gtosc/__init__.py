@@ -1,5 +1,6 @@
 # Oscillator waveform tools
 
+import math
 import re
 from pathlib import Path
 
@@ -27,3 +28,30 @@ def check_log(text, deck):
     if problem:
         line = text[text.rfind("\n", 0, problem.start()) + 1 : text.find("\n", problem.start())]
         raise MeasureError(f"deck {deck}: {line.strip()}")
+
+
+def read_assignments(lines, source, kind, names):
+    """Values of 'name = number' lines, given as (line number, text) pairs, with each of `names` exactly once."""
+    values = {}
+    for number, line in lines:
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        if not equals or not name:
+            raise MeasureError(f"{source}: line {number} is not 'name = number'")
+        if name not in names:
+            raise MeasureError(f"{source}: line {number} names an unknown {kind} {name!r}")
+        if name in values:
+            raise MeasureError(f"{source}: line {number} gives {kind} {name} a second time")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{source}: line {number} holds no number for {name}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{source}: line {number} holds {name} = {value}")
+        values[name] = value
+
+    # Check completeness
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{source}: missing {kind} {', '.join(missing)}")
+    return values

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gtosc import MeasureError, read_text
+from gtosc import MeasureError, read_assignments, read_text
 
 
 @dataclass(frozen=True)
@@ -185,29 +185,7 @@ def read(path):
 
 
 def _parameters(path, block):
-    # Parse the lines
-    values = {}
-    for number, line in block:
-        name, equals, number_text = line.partition("=")
-        name = name.strip()
-        if not equals or not name:
-            raise MeasureError(f"{path}: line {number} is not 'name = number'")
-        if name not in UNITS:
-            raise MeasureError(f"{path}: line {number} names an unknown parameter {name!r}")
-        if name in values:
-            raise MeasureError(f"{path}: parameter {name} appears more than once in the block of line {block[0][0]}")
-        try:
-            value = float(number_text)
-        except ValueError:
-            raise MeasureError(f"{path}: line {number} holds no number for {name}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}: line {number} holds {name} = {value}")
-        values[name] = value
-
-    # Check completeness
-    missing = [parameter.name for parameter in TABLE if parameter.name not in values]
-    if missing:
-        raise MeasureError(f"{path}: missing parameter {', '.join(missing)} in the block of line {block[0][0]}")
+    values = read_assignments(block, f"{path}, block of line {block[0][0]}", "parameter", list(UNITS))
     return check(Parameters(**values))
 
 

@@ -10,7 +10,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from gtosc import MeasureError, measure, read_text, wave  # noqa: E402
+from gtosc import MeasureError, measure, read_assignments, read_text, wave  # noqa: E402
 
 COUNT = 4
 SETTLED_COUNT = 8
@@ -191,24 +191,8 @@ def edges(folder, vdd):
 def _step_times(folder):
     name = "step_times.txt"
     print(f"reading {name}", flush=True)
-    lines = read_text(folder / name).splitlines()
-    times = {}
-    for number, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
-        key, equals, text = line.partition("=")
-        key = key.strip()
-        if not equals or key not in ("t_up", "t_down") or key in times:
-            raise MeasureError(f"{name}: line {number} is not a single 't_up = <s>' or 't_down = <s>'")
-        try:
-            times[key] = float(text)
-        except ValueError:
-            raise MeasureError(f"{name}: line {number} holds no number") from None
-        if not np.isfinite(times[key]):
-            raise MeasureError(f"{name}: line {number} holds no finite time")
-    for key in ("t_up", "t_down"):
-        if key not in times:
-            raise MeasureError(f"{name}: {key} is missing")
+    lines = [(number, line) for number, line in enumerate(read_text(folder / name).splitlines(), 1) if line.strip()]
+    times = read_assignments(lines, name, "time", ("t_up", "t_down"))
     if not times["t_up"] < times["t_down"]:
         raise MeasureError(f"{name}: t_up is not before t_down")
     return times["t_up"], times["t_down"]

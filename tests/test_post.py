@@ -394,11 +394,11 @@ def test_step_takes_worse_direction(tmp_path, up, down):
     "times, reason",
     [
         (None, "file not found"),
-        (f"t_up = {T_UP:e}\n", "t_down is missing"),
+        (f"t_up = {T_UP:e}\n", "missing time t_down"),
         (f"t_up = {T_UP:e}\nt_down = soon\n", "line 2 holds no number"),
         (f"t_up = {T_DOWN:e}\nt_down = {T_UP:e}\n", "t_up is not before t_down"),
         (f"t_up = {T_UP:e}\nt_down = 1.0\n", "do not lie inside the run"),
-        (f"t_step = {T_UP:e}\n", "line 1 is not"),
+        (f"t_step = {T_UP:e}\n", "line 1 names an unknown time 't_step'"),
     ],
 )
 def test_step_rejects_bad_step_times(tmp_path, call, times, reason):
