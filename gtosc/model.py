@@ -18,7 +18,7 @@ class Parameter:
 
 
 # Each parameter is stored in the unit its name carries and used in SI units.
-# The runs are the decks of gtosc.modelbench, all made at the corner of the model.
+# The runs are the decks of gtosc.modelbench, each made at the supply and temperature of its point.
 TABLE = (
     Parameter("vdd_v", "V", 1.0, "corner"),
     Parameter("temp_c", "C", 1.0, "corner"),
@@ -142,6 +142,12 @@ def at(m, vdd=None, temp=None):
 def frequency(m, current, vdd=None, temp=None):
     """f = 1/T at the control current I (A), in Hz, at vdd (V) and temp (C), the corner's by default."""
     return 1 / period(at(m, vdd, temp), current)
+
+
+def sink_frequency(m, vdd=None, temp=None):
+    """f in Hz at the current that the bench sink draws when set to 16 nA, at vdd (V) and temp (C)."""
+    p = at(m, vdd, temp)
+    return 1 / period(p, p.si("i16_na"))
 
 
 def build(points):

@@ -488,8 +488,7 @@ def across(found, vdd):
     places += [(f"temp{label}", vdd, float(label)) for label in post.TEMPERATURES]
     figures = []
     for label, at_vdd, at_temp in places:
-        here = model.at(found, at_vdd, at_temp)
-        figures.append((f"model_f16_{label}_khz", model.frequency(found, here.si("i16_na"), at_vdd, at_temp) / 1e3))
+        figures.append((f"model_f16_{label}_khz", model.sink_frequency(found, at_vdd, at_temp) / 1e3))
     supply = [value for name, value in figures if name.startswith("model_f16_vdd")]
     temperature = [value for name, value in figures if name.startswith("model_f16_temp")]
     figures.append(("model_shift_pct", measure.spread_pct(supply, dict(figures)["model_f16_vdd180_khz"])))

@@ -131,11 +131,11 @@ def across(supply_folders, temperature_folders, models, output):
 
         # Model at the bench sink's 16 nA, which moves a little with the supply and temperature
         temperatures = np.linspace(0, 70, 36)
-        frequencies = [model.frequency(found, model.at(found, vdd, temp).si("i16_na"), vdd, temp) / 1e3 for temp in temperatures]
+        frequencies = [model.sink_frequency(found, vdd, temp) / 1e3 for temp in temperatures]
         (line,) = hot.plot(temperatures, frequencies, linewidth=1, linestyle="--", label=f"{corner}, model")
         colours[corner] = line.get_color()
         supplies = np.linspace(1.62, 1.98, 19)
-        frequencies = [model.frequency(found, model.at(found, level, 27).si("i16_na"), level, 27) / 1e3 for level in supplies]
+        frequencies = [model.sink_frequency(found, level, 27) / 1e3 for level in supplies]
         high.plot(supplies, frequencies, linewidth=1, linestyle="--", color=line.get_color(), label=f"{corner}, model")
 
     # Points of the temp and supply benches, measured as their post steps measure them
