@@ -219,7 +219,7 @@ class Logic:
             # Implant over the row
             if any(row[1::2]):
                 y0, y1 = self.diff_y(side, self.widths[side])
-                rect(cell, implant, 0.075, y0 - 0.125, self.width - 0.075, y1 + 0.125)
+                rect(cell, implant, 0.0, y0 - 0.125, self.width, y1 + 0.125)
 
         self.draw_rails()
         self.draw_tracks()
@@ -237,7 +237,7 @@ class Logic:
         """A gate on the rail: its pad stands just inside the channel and joins the node on its left."""
         cell = self.cell
         x, left = self.x[index], self.x[index - 1]
-        y = edge + 0.3 if side == "n" else edge - 0.3
+        y = edge + 0.33 if side == "n" else edge - 0.33
         half = max(parse(self.rows[side][index])[1] / 2, 0.135)
         rect(cell, "poly", x - half, min(y - 0.165, edge), x + half, max(y + 0.165, edge))
         square(cell, "licon", x, y, 0.17)
@@ -267,15 +267,15 @@ class Logic:
             if not self.rails[side]:
                 continue
             rect(cell, "tap", 0.2, y - 0.205, self.width - 0.2, y + 0.205)
-            rect(cell, implant, 0.075, y - 0.33, self.width - 0.075, y + 0.33)
+            rect(cell, implant, 0.0, y - 0.33, self.width, y + 0.33)
             rect(cell, "li", 0.2, y - 0.085, self.width - 0.2, y + 0.085)
             for x in column(0.3, self.width - 0.3, 0.17, CONTACT):
                 square(cell, "licon", x, y, 0.17)
             for x in column(0.3, self.width - 0.3, 0.17, 0.38):
                 square(cell, "mcon", x, y, 0.17)
             rect(cell, "met1", 0.0, y - 0.24, self.width, y + 0.24)
-        well = self.edges["p"] - 0.18 - (0.0)
-        rect(cell, "nwell", -0.2, well - 0.2, self.width + 0.2, self.top + 0.6)
+        if any(self.rows["p"][1::2]):
+            rect(cell, "nwell", 0.0, self.edges["p"] - 0.38, self.width, self.top + 0.4)
 
     def draw_tracks(self):
         ends = {}
@@ -295,30 +295,177 @@ def comparator(library):
     """Current comparator with its latch and clear."""
     cell = library.new_cell("gt_comparator")
 
-    # Clear and sense path, then the latch and output inverter, then the input between dummies
-    p = ["rstb", "rst:0.35h", "vdd", "rst:0.35h", "top", "trip:0.35h", "cut", "x:0.5", "sense",
-         None, None, None, None, None, "x", "rstb:0.35h", "vdd", "x:0.35h", "trip",
-         None, None, None, None, None, None, None, None, None, None]
-    n = ["rstb", "rst:0.5", "vss", "rst:0.5", "sense", "sense:0.5", "vss", None, None,
-         None, "vss", "rstb:0.5", "hold", "trip:0.5", "x", "sense:0.5w0.84", "vss", "x:0.5", "trip",
-         None, "vss", "vss:1w1", "vss", "vc:8w1", "x", "vc:8w1", "vss", "vss:1w1", "vss"]
+    # Input between dummies at the mirror's end, then the latch and output inverter, then the
+    # clear and sense path next to the reset switch
+    p = [None, None, None, None, None, None, None, None, None, None,
+         "trip", "x:0.35h", "vdd", "rstb:0.35h", "x", None, None, None, None, None,
+         "sense", "x:0.5", "cut", "trip:0.35h", "top", "rst:0.35h", "vdd", "rst:0.35h", "rstb"]
+    n = ["vss", "vss:1w1", "vss", "vc:8w1", "x", "vc:8w1", "vss", "vss:1w1", "vss", None,
+         "trip", "x:0.5", "vss", "sense:0.5w0.84", "x", "trip:0.5", "hold", "rstb:0.5", "vss", None,
+         None, None, "vss", "sense:0.5", "sense", "rst:0.5", "vss", "rst:0.5", "rstb"]
     tracks = [["vc"], ["x"], ["sense"], ["rst"], ["trip"], ["rstb"]]
-    Logic(cell, p, n, tracks).draw((("vc", 24), ("x", 18), ("rst", 4), ("trip", 16)))
+    return cell, Logic(cell, p, n, tracks).draw((("vc", 4), ("x", 10), ("rst", 24), ("trip", 12)))
+
+
+def mirror(library):
+    """Control current mirror."""
+    cell = library.new_cell("gt_mirror")
+
+    # Input (A) and charging (B) units in the order A B B A between dummies, each unit a bottom
+    # device and its cascode on one strip, so ain and achg need no contact to the outside. The
+    # units share vdd in pairs and ichg in the middle, and every gate sits on iin.
+    unit = "iin:12w12"
+    cascode = "iin:1.5w12"
+    p = ["icmp", "iin:0.5w5", "acmp", "iin:8w5", "vdd", None, "vdd", "vdd:12w12", "vdd", None,
+         "iin", cascode, "ain", unit, "vdd", unit, "achg", cascode, "ichg", cascode, "achg", unit, "vdd", unit, "ain",
+         cascode, "iin", None, "vdd", "vdd:12w12", "vdd", None, "vdd", "iin:6w2.5", "ios"]
+    n = [None] * len(p)
+    tracks = [["ios", "icmp"], ["ichg"], ["achg"], ["ain"], ["iin"]]
+    logic = Logic(cell, p, n, tracks, count=len(tracks), widths=(0.0, 12.0), rails=("vdd", None))
+    return cell, logic.draw((("icmp", 0), ("iin", 10), ("ichg", 18), ("ios", 34)))
+
+
+def mim(cell, x0, y0, width, length):
+    """cap_mim_m3_1: bottom plate on met3, top plate through via3 to met4; returns the met3 outline."""
+    plate = (x0, y0, x0 + width + 0.28, y0 + length + 0.28)
+    rect(cell, "met3", *plate)
+    cx0, cy0 = x0 + 0.14, y0 + 0.14
+    rect(cell, "capm", cx0, cy0, cx0 + width, cy0 + length)
+    rect(cell, "met4", cx0 + 0.195, cy0 + 0.195, cx0 + width - 0.195, cy0 + length - 0.195)
+    for x in column(cx0 + 0.4, cx0 + width - 0.4, 0.2, 0.4):
+        for y in column(cy0 + 0.4, cy0 + length - 0.4, 0.2, 0.4):
+            square(cell, "via3", x, y, 0.2)
+    return plate
+
+
+def ramp(library):
+    """Reset switch in the logic row, as two fingers sharing vss."""
+    cell = library.new_cell("gt_ramp")
+    p = [None] * 5
+    n = ["vc", "rst:1w0.75", "vss", "rst:1w0.75", "vc"]
+    return cell, Logic(cell, p, n, [["vc"], ["rst"]], rails=(None, "vss")).draw((("vc", 0), ("rst", 3)))
+
+
+def capacitor(cell, logic, x0, y0):
+    """Timing capacitor of gt_ramp at (x0, y0) over the mirror's matched units, which hold only quiet nets."""
+    px0, py0, px1, py1 = mim(cell, x0, y0, *MIM_SIZE)
+
+    # Bottom plate down to the vss rail on a tab beside the capacitor, because via2 keeps off capm
+    ground = logic.x[2]
+    rect(cell, "met2", ground - 0.07, 0.0, ground + 0.07, py0 - 0.3)
+    via1(cell, ground, 0.0)
+    rect(cell, "met3", ground - 0.25, py0 - 0.6, ground + 0.25, py0)
+    square(cell, "via2", ground, py0 - 0.3, 0.2)
+    rect(cell, "met2", ground - 0.14, py0 - 0.485, ground + 0.14, py0 - 0.115)
+
+    # Top plate down to the core's vc line and on to the switch
+    drain, pad = logic.ports["vc"]
+    line = LINES["vc"]
+    rect(cell, "met2", drain - 0.07, pad, drain + 0.07, line + 0.2)
+    square(cell, "via2", drain, line, 0.2)
+    rect(cell, "met2", drain - 0.14, line - 0.185, drain + 0.14, line + 0.185)
+    rect(cell, "met3", drain - 0.25, line - 0.25, drain + 0.25, line + 0.25)
+    via3(cell, drain, line)
+    rect(cell, "met4", drain - 0.2, line - 0.2, drain + 0.2, py0 + 2.0)
+    rect(cell, "met4", min(drain - 0.2, px0 + 2.0), py0 + 1.0, max(drain + 0.2, px0 + 2.0), py0 + 2.0)
+
+
+# Core: the logic leaves in one row on shared rails, a channel of met3 lines above it, and the mirror
+# on top with the capacitor over its matched units
+ROW = ("gt_comparator", "gt_ramp", "gt_oneshot", "gt_phases")
+LINE_PITCH = 0.7
+LINES = {net: 7.05 + 1.15 + index * LINE_PITCH for index, net in enumerate(("rst", "trip", "vc", "x", "ios"))}
+MIRROR_Y = max(LINES.values()) + LINE_PITCH
+MIM_SIZE = (40.0, 12.0)
+CORE_NETS = {"gt_mirror": {"ichg": "vc", "icmp": "x"}}
+TOP_PORTS = ("iin", "clk", "phi1", "phi2")
+
+
+def floorplan(built):
+    """Origins of the leaves: the row from the left, the mirror with its one-shot copy over the one-shot's
+    ios port, and the capacitor centred on the mirror's ichg node."""
+    origins = {}
+    x = 0.0
+    for name in ROW:
+        origins[name] = (x, 0.0)
+        x += built[name][1].width
+    mirror = built["gt_mirror"][1]
+    shift = built["gt_oneshot"][1].ports["ios"][0] + origins["gt_oneshot"][0] - mirror.ports["ios"][0]
+    origins["gt_mirror"] = (shift, MIRROR_Y)
+    centre = mirror.ports["ichg"][0] + shift
+    mim = (centre - MIM_SIZE[0] / 2 - 0.14, MIRROR_Y + mirror.edges["p"])
+    return origins, mim
+
+
+def core(library, built, origins):
+    """gt_osc: the leaves and the wires between them."""
+    cell = library.new_cell("gt_osc")
+    for name, (x0, y0) in origins.items():
+        cell.add(gdstk.Reference(built[name][0], (x0, y0)))
+    row_width = sum(built[name][1].width for name in ROW)
+    x_mirror = origins["gt_mirror"][0]
+
+    # Rails across the row and across the ramp's gap in the well taps, the mirror's vdd joined at both ends
+    top = built["gt_comparator"][1].top
+    rect(cell, "met1", 0.0, -0.24, row_width, 0.24)
+    rect(cell, "met1", 0.0, top - 0.24, row_width, top + 0.24)
+    mirror_top = MIRROR_Y + built["gt_mirror"][1].top
+    for x in (max(0.3, x_mirror + 0.3), min(row_width, x_mirror + built["gt_mirror"][1].width) - 0.3):
+        rect(cell, "met2", x - 0.14, top - 0.14, x + 0.14, mirror_top + 0.14)
+        for y in (top, mirror_top):
+            via1(cell, x, y)
+    label(cell, "met1", "vss", 0.3, 0.0)
+    label(cell, "met1", "vdd", 0.3, top)
+
+    # Each port straight up or down on met2 to its line
+    spans = {}
+    for name, (x0, y0) in origins.items():
+        for port, (x, y) in built[name][1].ports.items():
+            net = CORE_NETS.get(name, {}).get(port, port)
+            x, y = x + x0, y + y0
+            if net in TOP_PORTS:
+                rect(cell, "met2", x - 0.16, y - 0.14, x + 0.16, y + 0.14)
+                label(cell, "met2", net, x, y)
+                continue
+            line = LINES[net]
+            if not (name == "gt_ramp" and net == "vc"):
+                rect(cell, "met2", x - 0.07, min(y, line), x + 0.07, max(y, line))
+                square(cell, "via2", x, line, 0.2)
+                rect(cell, "met2", x - 0.14, line - 0.185, x + 0.14, line + 0.185)
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+    for net, (low, high) in spans.items():
+        rect(cell, "met3", low - 0.25, LINES[net] - 0.165, high + 0.25, LINES[net] + 0.165)
     return cell
 
 
-LEAVES = (comparator,)
+LEAVES = (mirror, comparator, ramp)
 
 
 def main(folder):
     os.makedirs(folder, exist_ok=True)
+    built = {}
     for build in LEAVES:
         library = gdstk.Library("gt_osc", unit=1e-6, precision=1e-9)
-        cell = build(library)
+        cell, logic = build(library)
+        built[cell.name] = (cell, logic)
+    origins, (x, y) = floorplan(built)
+    ramp_cell, ramp_logic = built["gt_ramp"]
+    capacitor(ramp_cell, ramp_logic, x - origins["gt_ramp"][0], y - origins["gt_ramp"][1])
+    for name, (cell, logic) in built.items():
+        library = gdstk.Library("gt_osc", unit=1e-6, precision=1e-9)
+        library.add(cell)
         path = os.path.join(folder, cell.name + ".gds")
         library.write_gds(path)
-        (x0, y0), (x1, y1) = cell.bounding_box()
-        print(f"wrote {path}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
+        print(f"wrote {path}, {logic.width:.2f} x {logic.top:.2f} um")
+    library = gdstk.Library("gt_osc", unit=1e-6, precision=1e-9)
+    for cell, _ in built.values():
+        library.add(cell)
+    top = core(library, built, origins)
+    path = os.path.join(folder, "gt_osc.gds")
+    library.write_gds(path)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"wrote {path}, {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
 
 
 if __name__ == "__main__":
