@@ -25,6 +25,10 @@ WIDTH_MAX = 1.0
 TAP_GAP = 0.30
 CONTACT = 0.34
 
+# lvtn encloses its gate by 0.18 and keeps 0.235 from any other gate along the diffusion
+LVTN_ENCLOSURE = 0.18
+LVTN_SPACE = 0.235
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -129,9 +133,10 @@ class Logic:
             if index % 2 == 0:
                 self.x[index] = x
                 continue
-            lengths = [parse(row[index])[1] for row in self.rows.values() if row[index]]
-            half = max(lengths) / 2 if lengths else 0.2
-            step = max(CONTACT, half + 0.14, half + 0.18)
+            gates = [parse(row[index]) for row in self.rows.values() if row[index]]
+            half = max(gate[1] for gate in gates) / 2 if gates else 0.2
+            step = max([CONTACT, half + 0.14, half + 0.18] +
+                       [gate[1] / 2 + LVTN_SPACE for gate in gates if gate[3] == "lvt"])
             self.x[index] = x + step
             x += 2 * step
         self.x[-1] = x
@@ -147,6 +152,7 @@ class Logic:
         """Draw the rows; ports are (net, slot) pairs, each with a via up to met2 on its track."""
         cell = self.cell
         self.spans = {}
+        self.mcons = {}
         self.ties = {}
         self.ports = {}
         for net, slot in ports:
@@ -170,13 +176,16 @@ class Logic:
                     ends.append(0.08 if narrower else 0.145)
                 rect(cell, "diff", left - ends[0], y0, right + ends[1], y1)
                 rect(cell, "poly", x - length / 2, y0 - 0.13, x + length / 2, y1 + 0.13)
-                if flavour:
-                    rect(cell, {"hvt": "hvtp", "lvt": "lvtn"}[flavour], left, y0 - 0.18, right, y1 + 0.18)
+                if flavour == "hvt":
+                    rect(cell, "hvtp", left, y0 - 0.18, right, y1 + 0.18)
+                elif flavour == "lvt":
+                    edge = length / 2 + LVTN_ENCLOSURE
+                    rect(cell, "lvtn", x - edge, y0 - LVTN_ENCLOSURE, x + edge, y1 + LVTN_ENCLOSURE)
                 other = self.rows["p" if side == "n" else "n"][index]
                 if net == rail:
                     self.tie(side, index, y0 if side == "p" else y1)
                 elif other and parse(other)[0] == net and side == "p":
-                    neck = min(length, 0.27) / 2
+                    neck = min(length, parse(other)[1], 0.27) / 2
                     rect(cell, "poly", x - neck, self.edges["n"], x + neck, self.edges["p"])
                     self.gate_contact(x, net)
                 elif not (other and parse(other)[0] == net):
@@ -207,8 +216,7 @@ class Logic:
                     y = self.track_y(net)
                     low, high = min(low, y - 0.085), max(high, y + 0.085)
                     if side == "n" or other != net:
-                        square(cell, "mcon", x, y, 0.17)
-                        self.span(net, x)
+                        self.contact(net, x)
                 if other == net:
                     low, high = min(low, self.edges["n"] - 0.1), max(high, self.edges["p"] + 0.1)
                 if index in self.ties.get(side, {}):
@@ -253,7 +261,17 @@ class Logic:
         square(cell, "licon", x, y, 0.17)
         rect(cell, "npc", x - 0.185, y - 0.215, x + 0.185, y + 0.215)
         rect(cell, "li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-        square(cell, "mcon", x, y, 0.17)
+        self.contact(net, x)
+
+    def contact(self, net, x):
+        """An mcon on the net's track, or an li bridge to its neighbour one column away, too close for a second mcon."""
+        y = self.track_y(net)
+        near = [other for other in self.mcons.setdefault(net, []) if abs(other - x) < 0.36]
+        if near:
+            rect(self.cell, "li", min(x, near[0]) - 0.085, y - 0.085, max(x, near[0]) + 0.085, y + 0.085)
+        else:
+            square(self.cell, "mcon", x, y, 0.17)
+            self.mcons[net].append(x)
         self.span(net, x)
 
     def span(self, net, x):
@@ -304,7 +322,7 @@ def comparator(library):
          "trip", "x:0.5", "vss", "sense:0.5w0.84", "x", "trip:0.5", "hold", "rstb:0.5", "vss", None,
          None, None, "vss", "sense:0.5", "sense", "rst:0.5", "vss", "rst:0.5", "rstb"]
     tracks = [["vc"], ["x"], ["sense"], ["rst"], ["trip"], ["rstb"]]
-    return cell, Logic(cell, p, n, tracks).draw((("vc", 4), ("x", 10), ("rst", 24), ("trip", 12)))
+    return cell, Logic(cell, p, n, tracks).draw((("vc", 3), ("x", 4), ("rst", 24), ("trip", 12)))
 
 
 def mirror(library):
@@ -350,11 +368,12 @@ def capacitor(cell, logic, x0, y0):
     """Timing capacitor of gt_ramp at (x0, y0) over the mirror's matched units, which hold only quiet nets."""
     px0, py0, px1, py1 = mim(cell, x0, y0, *MIM_SIZE)
 
-    # Bottom plate down to the vss rail on a tab beside the capacitor, because via2 keeps off capm
+    # Bottom plate down to the vss rail on a tab below the capacitor, because via2 keeps off capm; the tab
+    # runs along the plate's lower edge to the switch's vss node
     ground = logic.x[2]
     rect(cell, "met2", ground - 0.07, 0.0, ground + 0.07, py0 - 0.3)
     via1(cell, ground, 0.0)
-    rect(cell, "met3", ground - 0.25, py0 - 0.6, ground + 0.25, py0)
+    rect(cell, "met3", min(ground, px0 + 0.5) - 0.25, py0 - 0.6, max(ground, px0 + 0.5) + 0.25, py0 + 0.14)
     square(cell, "via2", ground, py0 - 0.3, 0.2)
     rect(cell, "met2", ground - 0.14, py0 - 0.485, ground + 0.14, py0 - 0.115)
 
@@ -364,10 +383,104 @@ def capacitor(cell, logic, x0, y0):
     rect(cell, "met2", drain - 0.07, pad, drain + 0.07, line + 0.2)
     square(cell, "via2", drain, line, 0.2)
     rect(cell, "met2", drain - 0.14, line - 0.185, drain + 0.14, line + 0.185)
-    rect(cell, "met3", drain - 0.25, line - 0.25, drain + 0.25, line + 0.25)
-    via3(cell, drain, line)
+    rect(cell, "met3", drain - 0.36, line - 0.17, drain + 0.36, line + 0.17)
+    square(cell, "via3", drain, line, 0.2)
     rect(cell, "met4", drain - 0.2, line - 0.2, drain + 0.2, py0 + 2.0)
     rect(cell, "met4", min(drain - 0.2, px0 + 2.0), py0 + 1.0, max(drain + 0.2, px0 + 2.0), py0 + 2.0)
+
+
+def resistor(cell, x0, y0, lengths):
+    """xhigh_po 0.35 wide in straight segments stacked up from y0, in series through li at alternate ends.
+
+    The first segment's left head and the last segment's far head are the ends; returns the far head's centre.
+    """
+    pitch = 0.56
+    top = y0 + (len(lengths) - 1) * pitch
+    heads = []
+    for index, length in enumerate(lengths):
+        y = y0 + index * pitch
+        body1 = x0 + 2.08 + length
+        rect(cell, "poly", x0, y - 0.175, body1 + 2.08, y + 0.175)
+        rect(cell, "polyres", x0 + 2.08, y - 0.175, body1, y + 0.175)
+        for start in (x0 + 0.08, body1):
+            rect(cell, "licon", start, y - 0.095, start + 2.0, y + 0.095)
+            rect(cell, "li", start - 0.08, y - 0.175, start + 2.08, y + 0.175)
+        heads.append(body1)
+
+    # Links, right then left
+    for index in range(len(lengths) - 1):
+        y = y0 + index * pitch
+        if index % 2 == 0:
+            rect(cell, "li", max(heads[index:index + 2]) - 0.08, y - 0.175, min(heads[index:index + 2]) + 2.08, y + pitch + 0.175)
+        else:
+            rect(cell, "li", x0, y - 0.175, x0 + 2.16, y + pitch + 0.175)
+
+    right = max(heads) + 2.08
+    for layer in ("urpm", "psdm"):
+        rect(cell, layer, x0 - 0.2, y0 - 0.375, right + 0.2, top + 0.375)
+    rect(cell, "npc", x0 - 0.095, y0 - 0.27, right + 0.095, top + 0.27)
+    far = x0 + 1.08 if len(lengths) % 2 == 0 else heads[-1] + 1.0
+    return far, top
+
+
+def oneshot(library):
+    """Reset pulse: output inverters, latch, hold, clear, detector, timing node and the empty delay."""
+    cell = library.new_cell("gt_oneshot")
+
+    # Left to right: the output inverters on idle, the latch with stack in one column, then the hold
+    # and clear stacks, the detector on done and expired, the timing node next to its two gates, and
+    # the empty inverter whose pull-down node meets the delay resistor.
+    p = [None, None, "clk", "idle:0.35h", "vdd", "trip:0.35h", "stack", "rst:0.35h", "idle", None,
+         "rst", "idle:0.35h", "vdd", "done:0.35h", "expired", None, "vdd", "rst:0.35h", "done", None,
+         None, None, None, None, "vdd", "timing:1w1", "vdd", None, None, None,
+         None, None, "empty", "rst:0.35h", "vdd"]
+    n = ["clk", "idle:0.15", "vss", "idle:0.15", "rst", None, "stack", "expired:0.15", "idle", "trip:0.5",
+         "vss", "idle:0.15", "clear", "done:0.15", "expired", None, "idle", "rst:0.15", "hold", "done:0.15",
+         "vss", "rst:0.15", "feedback", "expired:0.15", "done", "timing:1", "vss", "empty:0.15", "timing", "rst:0.15",
+         "ios", None, "empty", "rst:0.15", "pulldown"]
+    tracks = [["clk", "trip", "done", "timing", "ios"], [], ["expired", "empty"], [], ["idle"], [], ["rst"]]
+    logic = Logic(cell, p, n, tracks).draw((("clk", 0), ("trip", 9), ("rst", 21), ("ios", 30)))
+
+    # Delay resistor right of the row, outside the well: 60 um in eleven segments
+    x0, y0 = logic.width + 0.6, 0.735
+    last = logic.x[-1]
+    far, top = resistor(cell, x0, y0, [5.455] * 10 + [5.45])
+    rect(cell, "li", last - 0.085, y0 - 0.085, last + 0.085, logic.edges["n"] - 0.3)
+    rect(cell, "li", last - 0.085, y0 - 0.085, x0 + 0.1, y0 + 0.085)
+
+    # vss from the last head down to the rail, and both rails across the resistor
+    right = far + 1.28
+    edge = right + 0.75  # rpm.3: 0.525 from the next leaf's diffusion
+    square(cell, "mcon", far + 0.8, top, 0.17)
+    rect(cell, "met1", far + 0.65, -0.24, far + 0.95, top + 0.145)
+    for y in (0.0, logic.top):
+        rect(cell, "met1", logic.width - 0.1, y - 0.24, edge, y + 0.24)
+    logic.width = edge
+    return cell, logic
+
+
+def phases(library):
+    """Two-phase clock: master, slave latch, late copy of rst and the two NOR outputs."""
+    cell = library.new_cell("gt_phases")
+
+    # The master sits inside the slave, under an empty P row, so m and mb run five slots to the
+    # write gates on the bottom track with the vdd track above them as a shield. The phi2 NOR is
+    # beside q, the phi1 NOR beside qb, and the late chain ends next to its tail switch.
+    p = ["phi2", "rst:0.35h", "phi2up", "q:0.35h", "vdd", None,
+         "qup", "rst:0.35h", "q", "mb:0.35h", "qup", "qb:0.35", "vdd",
+         None, None, None, None, None, None, None,
+         "vdd", "q:0.35h", "qbup", "m:0.35h", "qb", "rst:0.35h", "qbup", None,
+         "phi1", "rst:0.35h", "phi1up", "qb:0.35h", "vdd", "rstlateb:0.35h", "rstlate", None,
+         "rstlateb", "rst:0.35h", "vdd"]
+    n = ["vss", "rst:0.5", "phi2", "q:0.5", "vss", None,
+         None, None, "tail", "mb:0.5", "q", "qb:0.5", "vss",
+         "phi2:0.5", "mb", "phi1:0.5", "vdd", "phi2:0.5", "m", "phi1:0.5",
+         "vss", "q:0.5l", "qb", "m:0.5", "tail", "rst:0.5", "late", "rstlate:0.5",
+         "vss", "rst:0.5", "phi1", "qb:0.5", "vss", "rstlateb:0.5", "rstlate", None,
+         "rstlateb", "rst:4", "vss"]
+    tracks = [["mb", "m", "rstlateb"], ["vdd"], ["tail", "rstlate"], ["q"], ["qb"], ["qup", "qbup"],
+              ["phi2"], ["phi1"], ["rst"]]
+    return cell, Logic(cell, p, n, tracks).draw((("phi2", 2), ("rst", 25), ("phi1", 30)))
 
 
 # Core: the logic leaves in one row on shared rails, a channel of met3 lines above it, and the mirror
@@ -382,15 +495,15 @@ TOP_PORTS = ("iin", "clk", "phi1", "phi2")
 
 
 def floorplan(built):
-    """Origins of the leaves: the row from the left, the mirror with its one-shot copy over the one-shot's
-    ios port, and the capacitor centred on the mirror's ichg node."""
+    """Origins of the leaves: the row from the left, the mirror above it from the same edge, so that its
+    comparator copy stands over the comparator's input, and the capacitor centred on the mirror's ichg node."""
     origins = {}
     x = 0.0
     for name in ROW:
         origins[name] = (x, 0.0)
         x += built[name][1].width
     mirror = built["gt_mirror"][1]
-    shift = built["gt_oneshot"][1].ports["ios"][0] + origins["gt_oneshot"][0] - mirror.ports["ios"][0]
+    shift = 0.0
     origins["gt_mirror"] = (shift, MIRROR_Y)
     centre = mirror.ports["ichg"][0] + shift
     mim = (centre - MIM_SIZE[0] / 2 - 0.14, MIRROR_Y + mirror.edges["p"])
@@ -410,7 +523,7 @@ def core(library, built, origins):
     rect(cell, "met1", 0.0, -0.24, row_width, 0.24)
     rect(cell, "met1", 0.0, top - 0.24, row_width, top + 0.24)
     mirror_top = MIRROR_Y + built["gt_mirror"][1].top
-    for x in (max(0.3, x_mirror + 0.3), min(row_width, x_mirror + built["gt_mirror"][1].width) - 0.3):
+    for x in (x_mirror + built["gt_mirror"][1].x[8], min(row_width, x_mirror + built["gt_mirror"][1].width) - 0.3):
         rect(cell, "met2", x - 0.14, top - 0.14, x + 0.14, mirror_top + 0.14)
         for y in (top, mirror_top):
             via1(cell, x, y)
@@ -439,7 +552,7 @@ def core(library, built, origins):
     return cell
 
 
-LEAVES = (mirror, comparator, ramp)
+LEAVES = (mirror, comparator, ramp, oneshot, phases)
 
 
 def main(folder):
