@@ -19,14 +19,13 @@ def value(text, source, number):
         raise MeasureError(f"{source}: line {number} holds no capacitance in {text!r}") from None
 
 
-def read(path):
-    """Total wiring capacitance on each net, in F: every capacitor line counts on both its nets.
+def pairs(path):
+    """Wiring capacitance between each pair of nets, in F, keyed by the sorted pair.
 
-    Devices (X lines) are passed over, so a MIM or a gate adds nothing; a coupling capacitor adds to
-    both nets, as the charge that a swing on one net moves through it.
+    Devices (X lines) are passed over, so a MIM or a gate adds nothing.
     """
     text = read_text(path, "extracted netlist")
-    totals = {}
+    between = {}
     inside = False
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -40,27 +39,51 @@ def read(path):
         elif inside and head.startswith("c"):
             if len(words) < 4:
                 raise MeasureError(f"{path}: line {number} is a capacitor without two nets and a value")
-            farads = value(words[3], path, number)
-            for net in {words[1], words[2]}:
-                totals[net] = totals.get(net, 0.0) + farads
-    if not inside and not totals:
+            pair = tuple(sorted((words[1], words[2])))
+            between[pair] = between.get(pair, 0.0) + value(words[3], path, number)
+    if not between:
         raise MeasureError(f"{path}: no subcircuit with capacitors")
+    return between
+
+
+def read(path):
+    """Total wiring capacitance on each net, in F: a coupling capacitor adds to both its nets, as the
+    charge that a swing on one net moves through it, and a capacitor from a net to itself counts once."""
+    totals = {}
+    for pair, farads in pairs(path).items():
+        for net in set(pair):
+            totals[net] = totals.get(net, 0.0) + farads
     return totals
 
 
+def neighbours(path, net):
+    """Wiring capacitance from one net to each other net, in F."""
+    found = {}
+    for pair, farads in pairs(path).items():
+        if net in pair:
+            other = pair[1] if pair[0] == net else pair[0]
+            found[other] = found.get(other, 0.0) + farads
+    if not found:
+        raise MeasureError(f"{path}: no capacitor on net {net}")
+    return found
+
+
 def main(argv):
+    net = None
+    if argv[:1] == ["--net"] and len(argv) > 1:
+        net, argv = argv[1], argv[2:]
     if not argv:
-        print("usage: python3 -m gtosc.wiring EXTRACTED.spice [...]", file=sys.stderr)
+        print("usage: python3 -m gtosc.wiring [--net NET] EXTRACTED.spice [...]", file=sys.stderr)
         return 2
     for path in argv:
         try:
-            totals = read(path)
+            totals = neighbours(path, net) if net else read(path)
         except MeasureError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
-        print(f"{path}: wiring capacitance by net, fF")
-        for net, farads in sorted(totals.items(), key=lambda item: -item[1]):
-            print(f"  {net:24s} {farads * 1e15:8.2f}")
+        print(f"{path}: wiring capacitance " + (f"from {net} to each net, fF" if net else "by net, fF"))
+        for other, farads in sorted(totals.items(), key=lambda item: -item[1]):
+            print(f"  {other:24s} {farads * 1e15:8.2f}")
     return 0
 
 

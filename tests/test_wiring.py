@@ -57,3 +57,13 @@ def test_short_capacitor_line_fails(tmp_path):
 def test_empty_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="no subcircuit"):
         wiring.read(write(tmp_path, "* nothing\n"))
+
+
+def test_neighbours_of_a_net(tmp_path):
+    found = wiring.neighbours(write(tmp_path, NETLIST.replace("C2 b vdd 3e-16", "C2 vdd b 3e-16\nC3 b a 0.25f")), "b")
+    assert found == {"a": pytest.approx(0.75e-15), "vdd": pytest.approx(0.3e-15)}
+
+
+def test_neighbours_of_a_missing_net_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        wiring.neighbours(write(tmp_path, NETLIST), "nothere")
