@@ -249,12 +249,13 @@ class Bench:
         lines.append(body)
         (self.folder / f"{name}.sp").write_text("\n".join(lines))
         print(f"running deck {name}", flush=True)
-        with open(self.folder / f"{name}.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
-        text = (self.folder / f"{name}.log").read_text()
+        # stdout and stderr are read apart: ngspice's notes on stderr could land inside a printed line
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
+        text = result.stdout
+        (self.folder / f"{name}.log").write_text(result.stdout + "\n* stderr\n" + result.stderr)
         if result.returncode != 0:
             raise MeasureError(f"deck {name}: ngspice exited with {result.returncode}, see {name}.log")
-        check_log(text, name)
+        check_log(result.stdout + result.stderr, name)
         temperatures = {float(value) for value in ANALYSIS_TEMP.findall(text)}
         if not temperatures or any(abs(value - self.temp) > 0.05 for value in temperatures):
             raise MeasureError(f"deck {name}: ran at {sorted(temperatures)} C, not at {self.temp} C")
