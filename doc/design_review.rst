@@ -245,6 +245,76 @@ extracted, and on the whole extracted core in its own configuration. The cases b
    * - D3
      - The drawn core takes 7354 um2 against the 6400 um2 budget.
      - Area over budget by 15 %.
-     - None yet. The matched mirror row, 94 um by 33 um, sets the width.
-     - ``gt_osc.area_um2`` from the LVS check of the core; listed in
-       ``signoff/pending``.
+     - None in the first release; repaired by the redraw (C3). The matched
+       mirror row, 94 um by 33 um, set the width.
+     - ``gt_osc.area_um2`` from the LVS check of the core, now held by the
+       project's area row (C3).
+
+Review of the released core
+---------------------------
+
+The first release was read as netlists, layout and waveforms and run from a clean clone. Every
+binding row was met on the extracted core at every corner; the cases below are what its drawing cost
+and where the design stood in its limits. The repairs were made by redrawing every leaf with local
+wiring (``layout/gt_osc.py``), and each is covered by the run named beside it. Figures are from
+``signoff sim`` on the extracted core (``signoff/gt_osc_core.toml``) or on the extracted leaves
+(``signoff/gt_osc.toml``), one corner a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - f16 on the extracted core was 25.05 kHz at tt against 31.25 kHz on
+       the schematic, 21.33 kHz at slow_cold (6.7 % above the 20 kHz limit)
+       and 30.65 kHz at fast_hot, so a few percent more C on vc or a slower
+       one-shot would fail the locked f16 row, and tt sat 24 % below the
+       32.768 kHz that the wake-up timer counts.
+     - Locked row at risk; the IP is not the clock that the chip counts.
+     - The redraw gives back most of the one-shot's t_os and the wiring on
+       vc: f16 on the extracted core is now 28.30 kHz at tt, 23.48 kHz at
+       slow_cold (17.4 % above the limit) and 35.84 kHz at fast_hot (freq
+       bench). Centring the untrimmed oscillator and trimming every corner
+       to 32.768 kHz belong to the trim bank, the next part of the plan, and
+       are not built in this release.
+     - Row f16 (locked) at every corner on the extracted core. The trim's
+       rows come with the trim bank.
+   * - C2
+     - The charge a period at 16 nA beyond the two mirror branches was
+       287 fC on the schematic and about 800 fC on the extracted core
+       (159 % of C times the swing at tt, 124 % at slow_cold, 224 % at
+       fast_hot, limit 50 %, stretch). Every terminal rose to its own met2
+       track, so 4 to 21 fF swung with every logic net; the one-shot's t_os
+       at 16 nA doubled from 882 to 1780 ns and its own charge grew from 48
+       to 218 fC.
+     - The stretch row three times further away once drawn.
+     - Every leaf is redrawn on logic rows: P and N devices face a channel
+       of met1 tracks, series stacks share diffusion, li1 straps join a
+       column's nodes, and met2 and met3 run only between leaves. Logic
+       nets now carry 0.1 to 6.8 fF in the leaves and rst 21.5 fF on the
+       core (82.5 fF before). t_os at 16 nA is 1038 ns extracted against
+       882 ns on the schematic (18 % longer), and the one-shot's own charge
+       80 fC (oneshot block bench, tt). The charge beyond the two branches
+       is 82 % at tt, 63 % at slow_cold and 119 % at fast_hot on the
+       extracted core. Two circuit attempts followed, a smaller reset switch
+       with a lighter late inverter and shorter NMOS gates on rst; both are
+       recorded in the charge note and neither is kept.
+     - Stretch row extra_charge at every corner on the extracted core,
+       still pending with its best figure; the charge bench's split by
+       block; t_os extracted against schematic in the wire-load note.
+   * - C3
+     - The drawn core took 7354 um2 against the plan's 6400 um2: the matched
+       mirror row alone was 94 um by 33 um, and the MIM stood beside the
+       circuits.
+     - Area budget missed before the trim bank and the register are added.
+     - The MIM lies over the mirror's matched units, which carry only the
+       quiet nets iin, ain, achg and vdd and the ichg node that is vc
+       itself; no logic stands under it. The logic leaves share one row
+       under the mirror. The core is 101.4 um by 27.9 um, 2828 um2.
+     - Project row area in ``signoff/gt_osc_core.toml`` (gt_osc.area_um2
+       from the LVS check of the core), met.

@@ -104,9 +104,11 @@ vos ios 0 0.3
 vvc vc 0 dc 0.1
 xcomparator vdd 0 vc rst x trip gt_comparator
 
-* Start from x high and trip low, the state the ramp meets, because the latch holds either.
+* Start from x high and trip low, the state the ramp meets, because the latch holds either. Newton
+* gets 1000 iterations from the nodeset (itl1): ngspice's gmin stepping, which follows the default 100,
+* drops the nodeset and can find the other state.
 .nodeset v(x)={vdd} v(trip)=0
-.option gmin=1e-15
+.option gmin=1e-15 itl1=1000
 
 .control
 set wr_singlescale
@@ -149,8 +151,9 @@ xonn rston low 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 von vcon 0 1m
 xon vcon rston 0 gt_ramp
 
+* x high and trip low, as in the trip deck, with Newton's 1000 iterations from the nodeset
 .nodeset v(x)={vdd} v(trip)=0
-.option gmin=1e-15
+.option gmin=1e-15 itl1=1000
 
 .control
 save i(vvc) i(vmchg) i(von) trip

@@ -343,14 +343,24 @@ def mirror(library):
     return cell, logic.draw((("icmp", 0), ("iin", 10), ("ichg", 18), ("ios", 34)))
 
 
+STRIP_PITCH = 8.0
+
+
 def mim(cell, x0, y0, width, length):
     """cap_mim_m3_1: bottom plate on met3, top plate through via3 to met4; returns the met3 outline."""
     plate = (x0, y0, x0 + width + 0.28, y0 + length + 0.28)
     rect(cell, "met3", *plate)
     cx0, cy0 = x0 + 0.14, y0 + 0.14
     rect(cell, "capm", cx0, cy0, cx0 + width, cy0 + length)
-    rect(cell, "met4", cx0 + 0.195, cy0 + 0.195, cx0 + width - 0.195, cy0 + length - 0.195)
-    for x in column(cx0 + 0.4, cx0 + width - 0.4, 0.2, 0.4):
+
+    # The top plate is reached through columns of via3 under met4 strips, STRIP_PITCH apart and joined
+    # along the lower edge, not under a met4 sheet. The extraction counts met4 over the bottom plate
+    # beside the MIM device: gt_ramp gave 46.9 fF from vc to vss with a sheet, 27.6 fF with strips 4 um
+    # apart and 19.0 fF at 8 um (signoff extract). The top plate spreads the nA of the ramp between
+    # strips with no measurable drop.
+    rect(cell, "met4", cx0 + 0.195, cy0 + 0.195, cx0 + width - 0.195, cy0 + 0.595)
+    for x in column(cx0 + 0.4, cx0 + width - 0.4, 0.4, STRIP_PITCH):
+        rect(cell, "met4", x - 0.2, cy0 + 0.195, x + 0.2, cy0 + length - 0.195)
         for y in column(cy0 + 0.4, cy0 + length - 0.4, 0.2, 0.4):
             square(cell, "via3", x, y, 0.2)
     return plate
@@ -385,8 +395,8 @@ def capacitor(cell, logic, x0, y0):
     rect(cell, "met2", drain - 0.14, line - 0.185, drain + 0.14, line + 0.185)
     rect(cell, "met3", drain - 0.36, line - 0.17, drain + 0.36, line + 0.17)
     square(cell, "via3", drain, line, 0.2)
-    rect(cell, "met4", drain - 0.2, line - 0.2, drain + 0.2, py0 + 2.0)
-    rect(cell, "met4", min(drain - 0.2, px0 + 2.0), py0 + 1.0, max(drain + 0.2, px0 + 2.0), py0 + 2.0)
+    rect(cell, "met4", drain - 0.2, line - 0.2, drain + 0.2, py0 + 0.735)
+    rect(cell, "met4", min(drain - 0.2, px0 + 2.0), py0 + 0.335, max(drain + 0.2, px0 + 2.0), py0 + 0.735)
 
 
 def resistor(cell, x0, y0, lengths):
