@@ -399,38 +399,39 @@ def capacitor(cell, logic, x0, y0):
     rect(cell, "met4", min(drain - 0.2, px0 + 2.0), py0 + 0.335, max(drain + 0.2, px0 + 2.0), py0 + 0.735)
 
 
-def resistor(cell, x0, y0, lengths):
-    """xhigh_po 0.35 wide in straight segments stacked up from y0, in series through li at alternate ends.
+def resistor(cell, x0, y0, length, count):
+    """xhigh_po 0.35 wide as one serpentine of count straight runs stacked up from y0, joined by poly turns
+    at alternate ends, with a head at the start of the first run and at the end of the last.
 
-    The first segment's left head and the last segment's far head are the ends; returns the far head's centre.
+    One body from head to head extracts as one device. Runs joined through li1 extracted as eleven
+    devices with ten small nodes between them, where ngspice stopped with "timestep too small" in a
+    long run at fast_hot. Returns the far head's centre and the last run's y.
     """
-    pitch = 0.56
-    top = y0 + (len(lengths) - 1) * pitch
-    heads = []
-    for index, length in enumerate(lengths):
+    pitch, half = 0.56, 0.175
+    # Length along the centreline, with each of the two corners of a turn counted as half a square, as
+    # the extraction counts them: 11 runs of 4.945 um give 60 um
+    turns = count - 1
+    run = (length - 2 * half - (count - 2) * 2 * half - turns * pitch + 2 * turns * half) / count
+    left, start, end = x0 + 2.08 - 2 * half, x0 + 2.08, x0 + 2.08 + run
+    top = y0 + (count - 1) * pitch
+    for index in range(count):
         y = y0 + index * pitch
-        body1 = x0 + 2.08 + length
-        rect(cell, "poly", x0, y - 0.175, body1 + 2.08, y + 0.175)
-        rect(cell, "polyres", x0 + 2.08, y - 0.175, body1, y + 0.175)
-        for start in (x0 + 0.08, body1):
-            rect(cell, "licon", start, y - 0.095, start + 2.0, y + 0.095)
-            rect(cell, "li", start - 0.08, y - 0.175, start + 2.08, y + 0.175)
-        heads.append(body1)
-
-    # Links, right then left
-    for index in range(len(lengths) - 1):
-        y = y0 + index * pitch
-        if index % 2 == 0:
-            rect(cell, "li", max(heads[index:index + 2]) - 0.08, y - 0.175, min(heads[index:index + 2]) + 2.08, y + pitch + 0.175)
-        else:
-            rect(cell, "li", x0, y - 0.175, x0 + 2.16, y + pitch + 0.175)
-
-    right = max(heads) + 2.08
+        body0 = start if index == 0 else left
+        body1 = end if index == count - 1 else end + 2 * half
+        rect(cell, "poly", x0 if index == 0 else body0, y - half, end + 2.08 if index == count - 1 else body1, y + half)
+        rect(cell, "polyres", body0, y - half, body1, y + half)
+        if index < count - 1:
+            column_x = (end, end + 2 * half) if index % 2 == 0 else (left, start)
+            for layer in ("poly", "polyres"):
+                rect(cell, layer, column_x[0], y, column_x[1], y + pitch)
+    for head, y in ((x0 + 0.08, y0), (end, top)):
+        rect(cell, "licon", head, y - 0.095, head + 2.0, y + 0.095)
+        rect(cell, "li", head - 0.08, y - half, head + 2.08, y + half)
+    right = end + 2.08
     for layer in ("urpm", "psdm"):
         rect(cell, layer, x0 - 0.2, y0 - 0.375, right + 0.2, top + 0.375)
     rect(cell, "npc", x0 - 0.095, y0 - 0.27, right + 0.095, top + 0.27)
-    far = x0 + 1.08 if len(lengths) % 2 == 0 else heads[-1] + 1.0
-    return far, top
+    return end + 1.0, top
 
 
 def oneshot(library):
@@ -451,10 +452,10 @@ def oneshot(library):
     tracks = [["clk", "trip", "done", "timing", "ios"], [], ["expired", "empty"], [], ["idle"], [], ["rst"]]
     logic = Logic(cell, p, n, tracks).draw((("clk", 0), ("trip", 9), ("rst", 21), ("ios", 30)))
 
-    # Delay resistor right of the row, outside the well: 60 um in eleven segments
+    # Delay resistor right of the row, outside the well: 60 um in eleven runs
     x0, y0 = logic.width + 0.6, 0.735
     last = logic.x[-1]
-    far, top = resistor(cell, x0, y0, [5.455] * 10 + [5.45])
+    far, top = resistor(cell, x0, y0, 60.0, 11)
     rect(cell, "li", last - 0.085, y0 - 0.085, last + 0.085, logic.edges["n"] - 0.3)
     rect(cell, "li", last - 0.085, y0 - 0.085, x0 + 0.1, y0 + 0.085)
 

@@ -6,7 +6,7 @@ the gate of an NMOS whose drain meets a second copy of the current, so the compa
 only while the ramp is near its trip point. A regenerative path from that drain back onto itself
 snaps the edge, a one-shot starved by a third copy empties the capacitor, and the reset pulse clears
 the comparator, so every ramp starts from the same state. A toggle turns the pulse train into two
-non-overlapping phases. At 16 nA of control current it runs near 25 kHz and draws about 56 nA from
+non-overlapping phases. At 16 nA of control current it runs near 29 kHz and draws about 45 nA from
 vdd in all (freq bench at tt on the extracted core), and its frequency follows the control current
 from 16 to 160 nA.
 
@@ -78,34 +78,43 @@ schematic with its estimated wire loads, in the runs made before the drawing.
 | model against transistors at 160 nA (%) | model | 3 | 0.34 | 0.29 | 0.34 |
 | period jitter at 16 nA, estimate from .noise (% rms) | model | 0.1, stretch | 0.052 | 0.046 | 0.064 |
 
-On the whole extracted core (`signoff/gt_osc_core.toml`, freq bench):
+On the whole extracted core (`signoff/gt_osc_core.toml`, freq bench, and the LVS check for the
+area):
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| frequency at 16 nA (kHz) | 20 to 50 | 25.05 | 21.33 | 30.65 |
-| frequency at 160 nA (kHz) | | 201.1 | 173.3 | 235.6 |
-| ratio f(160 nA) / f(16 nA) | 7.0 to 10.0 | 8.03 | 8.12 | 7.69 |
-| supply current at 16 nA (nA) | 100 at tt | 56.0 | | |
+| frequency at 16 nA (kHz) | 20 to 50 | 28.98 | 23.999 | 36.78 |
+| margin of f16 above its 20 kHz limit (%) | | 44.9 | 20.0 | 83.9 |
+| frequency at 160 nA (kHz) | | 232.1 | 196.8 | 280.2 |
+| ratio f(160 nA) / f(16 nA) | 7.0 to 10.0 | 8.01 | 8.20 | 7.62 |
+| supply current at 16 nA (nA) | 100 at tt | 45.3 | | |
 | good periods of 8 | 8 | 8 | 8 | 8 |
-| charge beyond the two mirror branches (%) | 50, stretch | 159 | 124 | 224 |
-| core area (um2) | 6400, budget of the architecture | 7354 | | |
+| charge beyond the two mirror branches (%) | 50, stretch | 84 | 64 | 122 |
+| core area (um2) | 6400, budget of the architecture | 2828 | | |
 
-The wiring adds 4 to 21 fF to every logic net, several times the schematic's estimates. The one-shot
-times about 1.7 times longer and vc carries more wiring, so the frequency falls by 12 to 16 % from
-the schematic on the leaves and by 16 to 21 % on the core, and f16 keeps 6.7 % above its lower limit
-at slow_cold on the core. The charge
-beyond the two mirror branches grows two to three times and misses its stretch row at every corner.
-The core's area, 7354 um2 (`gt_osc.area_um2` from the LVS check), is 15 % over the budget, and the
-matched mirror row alone is 94 um by 33 um. The supply current is bounded at tt only, so the freq
-bench's figure at the other corners is not listed. Runs at the four crossings of the corners are in
-`doc/crossings.md`, the open items in `signoff/pending`, and the datasheet in `doc/datasheet.md`.
+Every leaf is drawn on logic rows: P and N devices face a channel of met1 tracks, series stacks share
+their diffusion, li1 straps join the nodes of a column, and met2 and met3 run only between leaves.
+The logic nets carry 0.1 to 6.8 fF of wiring in the leaves, and on the core rst carries 21.5 fF, trip
+8.3 fF, x 7.4 fF and ios 7.2 fF (82.5, 25.2, 35.6 and 23.8 fF in the first drawing; wiring report
+`python3 -m gtosc.wiring build/extracted/gt_osc.spice` after `signoff extract`). The one-shot's t_os
+at 16 nA is 1038 ns extracted against 882 ns on the schematic (oneshot block bench, tt), and f16 on the
+core at slow_cold keeps 20.0 % above its lower limit. The drawing still costs 7 % of f16 at tt against
+the schematic (31.25 kHz, freq bench), term by term in the failure note "Layout: wiring several times
+the estimated loads". The charge beyond the two mirror branches is about half of what the first
+drawing gave and still misses its stretch row, after the attempts recorded in the failure note
+"Supply charge beyond the mirror branches: six attempts". The supply current is bounded at tt only,
+so the freq bench's figure at the other corners is not listed. Runs at the four crossings of the
+corners are in `doc/crossings.md`, the open items in `signoff/pending`, and the datasheet in
+`doc/datasheet.md`.
 
 ![drawn core](doc/layout.png)
 
 The plot is drawn from the GDS by `python3 layout/plot.py build/gds/gt_osc.gds doc/layout.png`, after
-`make layout`. The MIM stands at the lower left with the reset switch under it, the comparator,
-one-shot and phases are stacked to its right, and the mirror's matched row and its cascode row lie on
-top. Each port leaves its cell on a met2 track and joins the other cells on a met3 spine at the right.
+`make layout`. The logic leaves stand in one row along the bottom, from the left the comparator, the
+reset switch, the one-shot with its folded delay resistor and the phases, on shared vdd and vss rails.
+Five met3 lines above them join the leaves (rst, trip, vc, x and ios), and the mirror's row lies on
+top, with its comparator copy over the comparator and the MIM over its matched units, which carry
+only quiet nets.
 
 The design has no synthesised logic. The toggle and the non-overlap gates of the phases are
 transistor gates in the core, simulated with the rest of it, so the check's logic items (a

@@ -208,14 +208,20 @@ on the drawing).
 
 ![drawn core](layout.png)
 
-The core measures 103.2 um by 71.2 um, 7354 um2 (`gt_osc.area_um2`, LVS check of
-`signoff/gt_osc_core.toml`), against a budget of 6400 um2. The MIM stands alone at the lower left,
-with its top plate on vc (met4) and its bottom plate on vss (met3), and the reset switch below it.
-The comparator, one-shot and phases are stacked to its right. The mirror's input and charging
-devices are interdigitated in one row of 12/12 um units with dummies at both ends and a well tap
-between all units, and the cascodes and small copies lie in a row of their own above. The ports are
-labelled on met3 spines at the right edge: vdd, vss, iin, clk, phi1 and phi2. vss taps the substrate
-as one net, and every n-well is tied to vdd. The plot is drawn from the GDS by
+The core measures 101.4 um by 27.9 um, 2828 um2 (`gt_osc.area_um2`, LVS check of
+`signoff/gt_osc_core.toml`), against a budget of 6400 um2. The logic leaves stand in one row on shared
+rails: the comparator with its input device between dummies at the left, the reset switch, the
+one-shot with its 60 um delay resistor folded in eleven segments beside its row and outside the well,
+and the phases. Each leaf puts its P and N devices on either side of a channel of met1 tracks, shares
+diffusion along series stacks and joins a column's nodes with li1, so only its ports rise to met2.
+Five met3 lines over the row join the leaves (rst, trip, vc, x and ios). The mirror lies on top: its
+input and charging devices in the common-centroid order A B B A between dummies, each unit a 12/12 um
+device and its 12/1.5 um cascode on one strip, with the comparator copy at the left end, over the
+comparator, and the one-shot copy at the right. The MIM (40 by 12 um, top plate on vc through met4
+strips, bottom plate on vss in met3) lies over the mirror's matched units, which carry only iin, ain,
+achg, vdd and ichg, the node that is vc itself; no logic stands under it. The ports are labelled in
+the top cell: iin, clk, phi1 and phi2 on met2, vdd and vss on met1. vss taps the substrate as one net,
+and every n-well is tied to vdd. The plot is drawn from the GDS by
 `python3 layout/plot.py build/gds/gt_osc.gds doc/layout.png`.
 
 ## Integration

@@ -1,8 +1,8 @@
-# Supply charge beyond the mirror branches: three attempts
+# Supply charge beyond the mirror branches: six attempts
 
 The stretch row on supply charge per cycle at 16 nA beyond the mirror's input and charging branches
-allows 50 % of C times the swing, about 255 fC a period at tt. Every figure below is from the
-schematic with estimated wire loads. The split by block comes from the charge bench, which puts each
+allows 50 % of C times the swing, about 255 fC a period at tt. The first three attempts were made on
+the schematic with estimated wire loads, and their figures come from it. The split by block comes from the charge bench, which puts each
 block on its own supply (`signoff sim signoff/gt_osc.toml charge --corner tt`).
 
 | attempt | change | tt | slow_cold | fast_hot |
@@ -40,9 +40,52 @@ drop where clk is not needed.
 
 ## With the layout
 
-Drawn and extracted, the row moves further away, because the wiring of every logic net swings with
-it. The freq bench gives 148 % at tt, 114 % at slow_cold and 211 % at fast_hot with the leaf cells
+Drawn and extracted, the row moved further away, because the wiring of every logic net swings with
+it. The first drawing gave 148 % at tt, 114 % at slow_cold and 211 % at fast_hot with the leaf cells
 extracted, and 159 %, 124 % and 224 % on the extracted core (`signoff sim` at each corner). The one-shot's
 own charge at 16 nA grew from 48 fC to 218 fC and the phases' from 36 fC to 171 fC (block benches,
-tt). Short local wiring in li1 between neighbouring devices, in place of a met2 track for every net,
-is the next step for this row.
+tt).
+
+## Attempts on the drawn core
+
+Three more attempts were made on the extracted core. Each figure is the freq bench's
+extra_charge_pct from `signoff sim signoff/gt_osc_core.toml freq --corner CORNER`, and each split
+is the charge bench at tt on the extracted leaves (`signoff sim signoff/gt_osc.toml charge --corner
+tt`), whose C times the swing is 526 to 539 fC.
+
+| attempt | change | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 4 | every leaf redrawn with local wiring (logic rows with a met1 channel, shared diffusion, met2 and met3 only between leaves), MIM top plate under a met4 sheet | 82.1 % | 62.6 % | 118.6 % |
+| 4, kept | the same, with the MIM's top plate reached through met4 strips, which takes 28 fF of extracted wiring off vc | 84.0 % | 63.9 % | 121.7 % |
+| 5 | on attempt 4: reset switch as one finger of 0.84 / 1 in place of two of 0.75 / 1, and the phases' late inverter with a pull-down of L = 2 under a pull-up twice the minimum in place of L = 4 | 78.9 % | 60.2 % | function lost at 16 nA; 114.3 % with the step capped at 0.5 ns |
+| 6 | on attempt 5: the five NMOS on rst in the comparator and the phases at L = 0.15 in place of 0.5 | 77.3 % | 59.0 % | 111.9 % |
+
+At fast_hot, attempt 5's two changes were also run apart on attempt 4: the reset switch alone gave
+117.3 % and the late inverter alone 115.3 %.
+
+| block, charge a period at tt | attempt 4 | attempt 4, kept | attempt 5 | attempt 6 |
+|---|---|---|---|---|
+| mirror's comparator and one-shot copies | 44.0 fC | 43.5 fC | 43.8 fC | 43.4 fC |
+| comparator | 81.5 fC | 81.9 fC | 81.3 fC | 81.1 fC |
+| one-shot, clk and rst loads included | 179.3 fC | 176.6 fC | 153.5 fC | 154.5 fC |
+| phases, both loads included | 94.5 fC | 95.3 fC | 93.5 fC | 91.9 fC |
+| beyond the two branches | 399.3 fC (74.1 %) | 397.3 fC (75.5 %) | 372.0 fC (69.5 %) | 370.9 fC (69.3 %) |
+
+The redraw halves the charge that the drawing had added, but the schematic itself is above the row
+at tt and fast_hot. The one-shot drives rst, so every gate and wire on rst counts in its line:
+attempt 5 took about 1.5 um2 of gate off rst and saved 26 fC there. Attempt 6's five shorter gates
+saved about 1 fC, so the overlap and junction charge of those devices, not their channel, is what rst
+pays for. Attempt 5 lost its function at fast_hot in a way that moved with the timestep (failure note
+"One-shot: empty node lost at fast_hot with a lighter rst"), so neither attempt 5 nor 6 is kept: the
+kept drawing is attempt 4 with the strip-fed plate.
+
+## Why the row is still missed
+
+The loads that the specification puts on clk, phi1 and phi2 alone take 72 fC a period, 14 % of C times
+the swing at tt. The rst net, with about 21 fF of wiring on the core and the gates of four blocks,
+takes about as much again, and the comparator, whose inverter on x and regenerative path switch once
+a period, 82 fC. At fast_hot the supply is 1.98 V and C is low, so the same nodes cost more against a
+smaller C times the swing. Meeting 50 % at every corner needs a different reset and edge scheme, with
+far fewer gates on rst and the one-shot's and comparator's internal nodes switched at lower swing,
+which is beyond a redraw and beyond resizing the devices that are there. The row stays in
+`signoff/pending` with the kept drawing's figures and the best attempt's.
