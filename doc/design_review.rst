@@ -277,8 +277,8 @@ wiring (``layout/gt_osc.py``), and each is covered by the run named beside it. F
        32.768 kHz that the wake-up timer counts.
      - Locked row at risk; the IP is not the clock that the chip counts.
      - The redraw gives back most of the one-shot's t_os and the wiring on
-       vc: f16 on the extracted core is now 28.30 kHz at tt, 23.48 kHz at
-       slow_cold (17.4 % above the limit) and 35.84 kHz at fast_hot (freq
+       vc: f16 on the extracted core is now 28.98 kHz at tt, 23.98 kHz at
+       slow_cold (19.9 % above the limit) and 36.76 kHz at fast_hot (freq
        bench). Centring the untrimmed oscillator and trimming every corner
        to 32.768 kHz belong to the trim bank, the next part of the plan, and
        are not built in this release.
@@ -300,7 +300,7 @@ wiring (``layout/gt_osc.py``), and each is covered by the run named beside it. F
        core (82.5 fF before). t_os at 16 nA is 1038 ns extracted against
        882 ns on the schematic (18 % longer), and the one-shot's own charge
        80 fC (oneshot block bench, tt). The charge beyond the two branches
-       is 82 % at tt, 63 % at slow_cold and 119 % at fast_hot on the
+       is 84 % at tt, 64 % at slow_cold and 122 % at fast_hot on the
        extracted core. Two circuit attempts followed, a smaller reset switch
        with a lighter late inverter and shorter NMOS gates on rst; both are
        recorded in the charge note and neither is kept.

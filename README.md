@@ -83,10 +83,10 @@ area):
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| frequency at 16 nA (kHz) | 20 to 50 | 28.98 | 23.999 | 36.78 |
-| margin of f16 above its 20 kHz limit (%) | | 44.9 | 20.0 | 83.9 |
-| frequency at 160 nA (kHz) | | 232.1 | 196.8 | 280.2 |
-| ratio f(160 nA) / f(16 nA) | 7.0 to 10.0 | 8.01 | 8.20 | 7.62 |
+| frequency at 16 nA (kHz) | 20 to 50 | 28.98 | 23.98 | 36.76 |
+| margin of f16 above its 20 kHz limit (%) | | 44.9 | 19.9 | 83.8 |
+| frequency at 160 nA (kHz) | | 232.0 | 196.5 | 280.0 |
+| ratio f(160 nA) / f(16 nA) | 7.0 to 10.0 | 8.01 | 8.19 | 7.62 |
 | supply current at 16 nA (nA) | 100 at tt | 45.3 | | |
 | good periods of 8 | 8 | 8 | 8 | 8 |
 | charge beyond the two mirror branches (%) | 50, stretch | 84 | 64 | 122 |
@@ -98,7 +98,7 @@ The logic nets carry 0.1 to 6.8 fF of wiring in the leaves, and on the core rst 
 8.3 fF, x 7.4 fF and ios 7.2 fF (82.5, 25.2, 35.6 and 23.8 fF in the first drawing; wiring report
 `python3 -m gtosc.wiring build/extracted/gt_osc.spice` after `signoff extract`). The one-shot's t_os
 at 16 nA is 1038 ns extracted against 882 ns on the schematic (oneshot block bench, tt), and f16 on the
-core at slow_cold keeps 20.0 % above its lower limit. The drawing still costs 7 % of f16 at tt against
+core at slow_cold keeps 19.9 % above its lower limit. The drawing still costs 7 % of f16 at tt against
 the schematic (31.25 kHz, freq bench), term by term in the failure note "Layout: wiring several times
 the estimated loads". The charge beyond the two mirror branches is about half of what the first
 drawing gave and still misses its stretch row, after the attempts recorded in the failure note

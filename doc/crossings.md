@@ -4,6 +4,9 @@ The corners of the specification put slow transistors with low supply and cold, 
 high supply and hot. The runs below pair them the other way, once, outside CI, as the specification's
 check asks before the corners count as closed.
 
+The figures on this page are of the first drawing of the core. The redrawn leaves and core, with
+their local wiring, have not been run at the crossings; `make crossings` runs them.
+
 `make crossings` draws the layout and runs, four at a time:
 
 - the block benches (mirror, ramp, comparator, oneshot, phases) and the freq and edges benches with

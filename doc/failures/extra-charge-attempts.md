@@ -27,7 +27,7 @@ run that the project keeps to the first cut. The charge bench and the freq bench
 swing the same way, from ichg and the ramp time, but over different periods, so they differ by a few
 percent.
 
-## Why the row is still missed
+## Why the row was missed on the schematic
 
 The loads alone take a large share. clk charges 20 fF once a period (36 fC at 1.8 V) and each phase
 charges 20 fF once every two periods (36 fC together). The rst net carries the reset switch's gate,
@@ -56,8 +56,8 @@ tt`), whose C times the swing is 526 to 539 fC.
 | attempt | change | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | 4 | every leaf redrawn with local wiring (logic rows with a met1 channel, shared diffusion, met2 and met3 only between leaves), MIM top plate under a met4 sheet | 82.1 % | 62.6 % | 118.6 % |
-| 4, kept | the same, with the MIM's top plate reached through met4 strips, which takes 28 fF of extracted wiring off vc | 84.0 % | 63.9 % | 121.7 % |
-| 5 | on attempt 4: reset switch as one finger of 0.84 / 1 in place of two of 0.75 / 1, and the phases' late inverter with a pull-down of L = 2 under a pull-up twice the minimum in place of L = 4 | 78.9 % | 60.2 % | function lost at 16 nA; 114.3 % with the step capped at 0.5 ns |
+| 4, kept | the same, with the MIM's top plate reached through met4 strips, which takes 28 fF of extracted wiring off vc, and the delay resistor drawn as one body | 84.1 % | 63.9 % | 121.9 % |
+| 5 | on attempt 4: reset switch as one finger of 0.84 / 1 in place of two of 0.75 / 1, and the phases' late inverter with a pull-down of L = 2 under a pull-up twice the minimum in place of L = 4 | 78.9 % | 60.2 % | function lost at 16 nA with the segmented delay resistor; 114.3 % with the step capped at 0.5 ns, and 117.0 % on the kept drawing's plate and one-body resistor |
 | 6 | on attempt 5: the five NMOS on rst in the comparator and the phases at L = 0.15 in place of 0.5 | 77.3 % | 59.0 % | 111.9 % |
 
 At fast_hot, attempt 5's two changes were also run apart on attempt 4: the reset switch alone gave
@@ -75,11 +75,19 @@ The redraw halves the charge that the drawing had added, but the schematic itsel
 at tt and fast_hot. The one-shot drives rst, so every gate and wire on rst counts in its line:
 attempt 5 took about 1.5 um2 of gate off rst and saved 26 fC there. Attempt 6's five shorter gates
 saved about 1 fC, so the overlap and junction charge of those devices, not their channel, is what rst
-pays for. Attempt 5 lost its function at fast_hot in a way that moved with the timestep (failure note
-"One-shot: empty node lost at fast_hot with a lighter rst"), so neither attempt 5 nor 6 is kept: the
-kept drawing is attempt 4 with the strip-fed plate.
+pays for. Attempt 5 first lost its function at fast_hot, which traced to the delay resistor drawn as
+eleven devices (failure notes "One-shot: empty node lost at fast_hot with a lighter rst" and
+"One-shot: the folded delay resistor stopped a long run"); with the resistor as one body it ran.
 
-## Why the row is still missed
+Neither attempt 5 nor 6 is kept. Together they take 5 to 7 points off a row that stays 10 to 70
+points away at every corner. The smaller reset switch's R_on, about 5 kOhm at tt by its W/L against
+the 2.8 kOhm of the kept switch (model bench, tt), was not measured at the corners, and it would leave
+less margin under the 7 kOhm that the design review set at slow_cold just as the trim bank that comes
+next raises C on vc to about 1125 fF. The late inverter's threshold and the five shorter gates would
+need their own runs of the phases and the comparator at every corner for 1 to 3 points. The kept
+drawing is attempt 4 with the strip-fed plate and the one-body resistor.
+
+## Why the row is still missed on the drawn core
 
 The loads that the specification puts on clk, phi1 and phi2 alone take 72 fC a period, 14 % of C times
 the swing at tt. The rst net, with about 21 fF of wiring on the core and the gates of four blocks,

@@ -123,13 +123,13 @@ core, 0.03 kHz above the model.
 | C on vc: 1031.8 fF schematic, 1099.6 before, 1053.0 after | 29.34 | -1.88 | 30.61 | -0.61 |
 | swing Vtrip - Vrst | 29.21 | -0.13 | 30.39 | -0.22 |
 | comparator delay, overdrive V_od: 37.1 mV schematic, 61.8 before, 44.1 after | 27.85 | -1.37 | 29.98 | -0.42 |
-| one-shot t_os: 0.83 us schematic, 2.53 before, 1.07 after | 26.59 | -1.26 | 29.76 | -0.22 |
+| one-shot t_os: 0.83 us schematic, 2.53 before, 1.08 after | 26.59 | -1.26 | 29.76 | -0.22 |
 | charging current k_chg I - I_leak | 26.59 | 0.00 | 29.76 | 0.00 |
-| extracted leaves, transistors (model bench's oscillator run) | 26.55 | -0.04 | 29.73 | -0.03 |
-| core: wiring on vc between the leaves, +47.2 fF before, +9.1 fF after | 25.56 | -1.02 | 29.52 | -0.25 |
+| extracted leaves, transistors (model bench's oscillator run) | 26.55 | -0.04 | 29.72 | -0.03 |
+| core: wiring on vc between the leaves, +47.2 fF before, +9.1 fF after | 25.56 | -1.02 | 29.51 | -0.25 |
 | core: the rest of the wiring between the leaves | 25.05 | -0.48 | 28.98 | -0.50 |
 
 The redraw gives back 3.9 of the 6.2 kHz that the drawing took at tt. What remains is mostly C on vc,
 19 fF of it beside the MIM in the ramp leaf, the comparator's delay through the wiring on x, and the
-ios line of the core, which lengthens the reset pulse from 1.07 us (block runs) to 1.51 us (core's
+ios line of the core, which lengthens the reset pulse from 1.08 us (block runs) to 1.51 us (core's
 clk high time, freq bench).

@@ -13,15 +13,18 @@ one-shot's nodes, fast_hot, extracted core).
 
 ## Cause
 
-Not found. A node held at -0.72 V while its pull-up XEMPTYP has its gate at 0 V is no solution of the
-circuit, and the same deck with the step capped at 0.5 ns in place of 2 ns ran every pulse at 1316 to
-1319 ns. As trip rose, the Miller charge of the rst inverter pulled rst to -0.1 V before it rose,
-against -0.015 V with the heavier load of the kept drawing (same deck), and ios dropped from 1.98 to
-1.34 V. Each change alone ran at fast_hot (117 % and 115 % extra charge, freq bench), and both
-together with the third attempt's shorter NMOS gates on rst ran at every corner.
+A node held at -0.72 V while its pull-up XEMPTYP has its gate at 0 V is no solution of the circuit: the
+solver had lost the circuit there. The same deck with the step capped at 0.5 ns in place of 2 ns ran
+every pulse at 1316 to 1319 ns. The node that went wrong, empty, feeds the pulldown node of the folded
+delay resistor, which was then drawn as eleven separate devices with small nodes between them; a long
+run of the kept drawing stopped at the same place (failure note "One-shot: the folded delay resistor
+stopped a long run"). As trip rose, the Miller charge of the rst inverter pulled rst to -0.1 V before
+it rose, against -0.015 V with the heavier load of the kept drawing (same deck), and ios dropped from
+1.98 to 1.34 V, which is the step the solver did not get through.
 
 ## Fix
 
-Neither change is kept, because a result that moves with the timestep is treated as a race until its
-cause is known. The kept drawing's long runs from a supply ramp are read edge by edge at the three
-corners (datasheet, "Long runs").
+The resistor is drawn as one body. With it, the same attempt ran at fast_hot with every period good
+(116.96 % extra charge, freq bench on the extracted core with the strip-fed plate). The attempt is
+still not kept, for the reasons in the failure note "Supply charge beyond the mirror branches: six
+attempts".
