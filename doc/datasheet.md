@@ -204,6 +204,24 @@ step of the control current from 16 to 160 nA the frequency settles within 2.7 t
 within 1.7 to 2.1 periods after the step back (step bench, schematic; the step bench has not been run
 on the drawing).
 
+## Long runs
+
+A scratch deck ran the whole extracted core from a 100 us supply ramp for 1.6 ms at 16 nA and for
+0.5 ms at 160 nA at each corner, with the freq bench's loads and step limits, and every clk, rst, phi1
+and phi2 edge after the ramp was read:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| periods read at 16 nA, and at 160 nA | 43, 92 | 35, 78 | 55, 112 |
+| spread of the settled periods at 16 nA (%) | 0.019 | 0.010 | 0.031 |
+| spread of the settled periods at 160 nA (%) | 0.036 | 0.023 | 0.050 |
+| clk high at 16 nA (ns) | 1511 to 1517 | 1653 to 1657 | 1302 to 1309 |
+| clk high at 160 nA (ns) | 204 to 205 | 225 to 226 | 185 to 186 |
+
+Every clk rise had its own rst pulse, no period was shorter than half the median, the phases rose in
+strict turn, and both phases were never above half the supply together. The settled periods are those
+after the first three that follow the ramp. These runs are not part of CI.
+
 ## Layout
 
 ![drawn core](layout.png)
