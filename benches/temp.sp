@@ -25,6 +25,9 @@ cphi2 phi2 0 20f
 
 .control
 option method=gear
+* Tighten reltol to 1e-4, as the freq bench does. At the default 1e-3 ngspice stopped with "timestep
+* too small" at 158 us of the 16 nA run at 70 C on the redrawn leaves at fast_hot.
+option reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -49,34 +49,33 @@ The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) an
 1.98 V, 70 C, passives low).
 
 Each figure below is from `signoff sim CONFIG BENCH --corner CORNER --out build/runs/...` on the
-bench named in the table, one corner a run, on the final drawing, and the rows agree with the
-`signoff run` of both configurations in CI. "Extracted" is the leaves extracted
+bench named in the table, one corner a run, on the redrawn leaves and core. "Extracted" is the leaves extracted
 (`signoff/gt_osc.toml`). The schematic figure follows in parentheses, from the same bench on the
 schematic with its estimated wire loads, in the runs made before the drawing.
 
 | figure | bench | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| frequency at 16 nA (kHz) | freq | 20 to 50 | 26.55 (30.67) | 22.40 (25.36) | 32.89 (38.96) |
-| frequency at 160 nA (kHz) | freq | | 213.2 (246.1) | 182.7 (208.9) | 252.3 (297.1) |
-| ratio f(160 nA) / f(16 nA) | freq | 7.0 to 10.0 | 8.03 (8.03) | 8.16 (8.24) | 7.67 (7.63) |
-| supply current at 16 nA (nA) | freq | 100 at tt | 54.6 (42.5) | | |
+| frequency at 16 nA (kHz) | freq | 20 to 50 | 29.72 (30.67) | 24.52 (25.36) | 37.81 (38.96) |
+| frequency at 160 nA (kHz) | freq | | 238.2 (246.1) | 201.3 (208.9) | 288.1 (297.1) |
+| ratio f(160 nA) / f(16 nA) | freq | 7.0 to 10.0 | 8.01 (8.03) | 8.21 (8.24) | 7.62 (7.63) |
+| supply current at 16 nA (nA) | freq | 100 at tt | 44.4 (42.5) | | |
 | good periods of 8 | freq | 8 | 8 | 8 | 8 |
-| period repeat, last 8 periods, worse of 16 and 160 nA (%) | freq | 0.1 | 0.004 (0.021) | 0.009 (0.017) | 0.020 (0.044) |
-| smallest phase gap (ns) | freq | 5 | 340 (135) | 421 (160) | 319 (123) |
-| vc at the end of rst, 160 nA (mV) | freq | | -5.1 (-4.2) | 0.3 (-1.1) | -8.3 (-5.7) |
-| charge beyond the two mirror branches (% of C times the swing) | freq | 50, stretch | 148 (65) | 114 (49) | 211 (95) |
+| period repeat, last 8 periods, worse of 16 and 160 nA (%) | freq | 0.1 | 0.027 (0.021) | 0.016 (0.017) | 0.030 (0.044) |
+| smallest phase gap (ns) | freq | 5 | 146 (135) | 182 (160) | 134 (123) |
+| vc at the end of rst, 160 nA (mV) | freq | | -4.0 (-4.2) | -0.3 (-1.1) | -5.7 (-5.7) |
+| charge beyond the two mirror branches (% of C times the swing) | freq | 50, stretch | 77 (65) | 59 (49) | 112 (95) |
 | spurious clk edges after a 100 us ramp at 48 and 160 nA | edges | 0 | 0 | 0 | 0 |
-| period repeat at 160 nA after a 100 us ramp (%) | edges | 0.1 | 0.002 (0.023) | 0.006 (0.022) | 0.018 (0.043) |
-| trip falling after rst rises (ns) | comparator | 10 | 3.95 (1.15) | 5.98 (1.76) | 2.52 (0.74) |
-| supply shift 1.62 to 1.98 V at 27 C (%) | supply | 3 | 0.62 (0.50) | 0.31 (0.54) | 0.51 (0.48) |
-| drift 0 to 70 C (%) | temp | 30 | 13.5 (15.2) | 13.5 (14.8) | 13.8 (15.4) |
-| start-up after a 10 us ramp, worse of 16 and 160 nA (periods) | startup | 5 | 3.48 (3.91) | 3.37 (3.74) | 3.50 (4.01) |
-| start after a late 16 nA current (periods) | startup | 5 | 2.85 (3.18) | 2.82 (3.06) | 2.91 (3.27) |
-| restart with vc at vdd, trip high, rst low (periods) | recover | 5 | 0.90 (0.93) | 0.92 (0.94) | 0.89 (0.90) |
-| period sigma over mean, 30 seeds at 16 nA (%) | mismatch | 3 | 0.87 (1.06) | | |
-| model against transistors at 16 nA (%) | model | 3 | 0.14 | 0.15 | 0.14 |
-| model against transistors at 160 nA (%) | model | 3 | 0.34 | 0.29 | 0.34 |
-| period jitter at 16 nA, estimate from .noise (% rms) | model | 0.1, stretch | 0.052 | 0.046 | 0.064 |
+| period repeat at 160 nA after a 100 us ramp (%) | edges | 0.1 | 0.027 (0.023) | 0.015 (0.022) | 0.039 (0.043) |
+| trip falling after rst rises (ns) | comparator | 10 | 1.58 (1.15) | 2.39 (1.76) | 1.01 (0.74) |
+| supply shift 1.62 to 1.98 V at 27 C (%) | supply | 3 | 0.49 (0.50) | 0.50 (0.54) | 0.42 (0.48) |
+| drift 0 to 70 C (%) | temp | 30 | 14.2 (15.2) | 13.7 (14.8) | 14.7 (15.4) |
+| start-up after a 10 us ramp, worse of 16 and 160 nA (periods) | startup | 5 | 3.80 (3.91) | 3.62 (3.74) | 3.90 (4.01) |
+| start after a late 16 nA current (periods) | startup | 5 | 3.09 (3.18) | 2.98 (3.06) | 3.16 (3.27) |
+| restart with vc at vdd, trip high, rst low (periods) | recover | 5 | 0.93 (0.93) | 0.94 (0.94) | 0.89 (0.90) |
+| period sigma over mean, 30 seeds at 16 nA (%) | mismatch | 3 | 0.91 (1.06) | | |
+| model against transistors at 16 nA (%) | model | 3 | 0.12 | 0.14 | 0.17 |
+| model against transistors at 160 nA (%) | model | 3 | 0.24 | 0.13 | 0.28 |
+| period jitter at 16 nA, estimate from .noise (% rms) | model | 0.1, stretch | 0.058 | 0.050 | 0.073 |
 
 On the whole extracted core (`signoff/gt_osc_core.toml`, freq bench, and the LVS check for the
 area):
@@ -143,7 +142,7 @@ the block benches and the freq and edges benches at the four crossings of the co
 bench on the extracted core there, outside CI, and its results are recorded in `doc/crossings.md`.
 `make plots` redraws the committed plots. The frequency model, its bench and the jitter estimate are
 described in `doc/datasheet.md`. The model gives f(I, vdd, T) from 16 to 160 nA over 1.62 to 1.98 V
-and 0 to 70 C at each corner's process, and stays within 0.52 % of the supply and temp benches at
+and 0 to 70 C at each corner's process, and stays within 0.28 % of the supply and temp benches at
 their points (model, supply and temp benches at each corner, extracted leaves).
 
 ## Layout of the repository

@@ -1,8 +1,8 @@
 # gt_osc datasheet
 
 gt_osc is a current-tuned relaxation oscillator for always-on timers on SKY130. The chip sinks a
-control current from iin, and the oscillator runs from 25 kHz at 16 nA to 200 kHz at 160 nA at the
-typical corner. It draws 56.0 nA from vdd at 16 nA, of which 24 nA flows beyond the two copies of
+control current from iin, and the oscillator runs from 29 kHz at 16 nA to 232 kHz at 160 nA at the
+typical corner. It draws 45.3 nA from vdd at 16 nA, of which 13 nA flows beyond the two copies of
 the control current (freq bench at tt, extracted core). The comparator draws current only while the
 ramp is at its trip point, and every other gate switches once or twice a period.
 
@@ -44,7 +44,7 @@ drawing's effect. Figures from the frequency model say so.
 |---|---|---|
 | vdd, vss | supply | IP supply and ground |
 | iin | input | control current, sunk by the chip |
-| clk | output | one rising edge a period, high for the reset pulse, 1.54 to 1.96 us at 16 nA and 199 to 267 ns at 160 nA over the crossings (oneshot block bench, extracted) |
+| clk | output | one rising edge a period, high for the reset pulse, 1.30 to 1.66 us at 16 nA and 185 to 226 ns at 160 nA over the three corners (long runs of the extracted core) |
 | phi1, phi2 | outputs | two phases at half the clk frequency. Both are low while clk is high, so the gap between them is the reset pulse |
 
 ## Characteristics
@@ -54,33 +54,36 @@ fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
 | figure | bench | limit | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|---|---|
-| frequency at 16 nA, extracted core | freq | 20 to 50 | 25.05 | 21.33 | 30.65 | kHz |
-| frequency at 16 nA, extracted (schematic) | freq | 20 to 50 | 26.55 (30.67) | 22.40 (25.36) | 32.89 (38.96) | kHz |
-| frequency at 160 nA, extracted core | freq | | 201.1 | 173.3 | 235.6 | kHz |
-| f(160 nA) / f(16 nA), extracted core | freq | 7.0 to 10.0 | 8.03 | 8.12 | 7.69 | |
-| f(160 nA) / f(16 nA), extracted (schematic) | freq | 7.0 to 10.0 | 8.03 (8.03) | 8.16 (8.24) | 7.67 (7.63) | |
-| supply current at 16 nA, extracted core | freq | 100 at tt | 56.0 | | | nA |
-| supply current at 16 nA, extracted (schematic) | freq | 100 at tt | 54.6 (42.5) | | | nA |
-| period repeat over the last 8 periods, worse of 16 and 160 nA, extracted | freq | 0.1 | 0.004 | 0.009 | 0.020 | % |
-| charge beyond the two mirror branches, over C times the swing, extracted core | freq | 50 (stretch) | 159 | 124 | 224 | % |
-| smallest gap between phi1 and phi2 at half the supply, extracted | freq | 5 | 340 | 421 | 319 | ns |
-| vc when rst falls at 160 nA, extracted | freq | | -5.1 | 0.3 | -8.3 | mV |
+| frequency at 16 nA, extracted core | freq | 20 to 50 | 28.98 | 23.98 | 36.76 | kHz |
+| frequency at 16 nA, extracted (schematic) | freq | 20 to 50 | 29.72 (30.67) | 24.52 (25.36) | 37.81 (38.96) | kHz |
+| frequency at 160 nA, extracted core | freq | | 232.0 | 196.5 | 280.0 | kHz |
+| f(160 nA) / f(16 nA), extracted core | freq | 7.0 to 10.0 | 8.01 | 8.19 | 7.62 | |
+| f(160 nA) / f(16 nA), extracted (schematic) | freq | 7.0 to 10.0 | 8.01 (8.03) | 8.21 (8.24) | 7.62 (7.63) | |
+| supply current at 16 nA, extracted core | freq | 100 at tt | 45.3 | | | nA |
+| supply current at 16 nA, extracted (schematic) | freq | 100 at tt | 44.4 (42.5) | | | nA |
+| period repeat over the last 8 periods, worse of 16 and 160 nA, extracted | freq | 0.1 | 0.027 | 0.016 | 0.030 | % |
+| charge beyond the two mirror branches, over C times the swing, extracted core | freq | 50 (stretch) | 84 | 64 | 122 | % |
+| charge beyond the two mirror branches, over C times the swing, extracted | freq | 50 (stretch) | 77 | 59 | 112 | % |
+| smallest gap between phi1 and phi2 at half the supply, extracted | freq | 5 | 146 | 182 | 134 | ns |
+| vc when rst falls at 160 nA, extracted | freq | | -4.0 | -0.3 | -5.7 | mV |
 | spurious clk edges after a 100 us supply ramp at 48 and 160 nA, extracted | edges | 0 | 0 | 0 | 0 | |
-| period repeat at 160 nA after a 100 us supply ramp, extracted | edges | 0.1 | 0.002 | 0.006 | 0.018 | % |
-| trip falling after rst rises, extracted | comparator | 10 | 3.95 | 5.98 | 2.52 | ns |
-| frequency change from 1.62 to 1.98 V at 27 C, extracted | supply | 3 | 0.62 | 0.31 | 0.51 | % |
-| frequency drift from 0 to 70 C, extracted | temp | 30 | 13.5 | 13.5 | 13.8 | % |
-| start-up after a 10 us supply ramp, worse of 16 and 160 nA, extracted | startup | 5 | 3.48 | 3.37 | 3.50 | periods |
-| start after a 16 nA current arriving 30 us after the supply, extracted | startup | 5 | 2.85 | 2.82 | 2.91 | periods |
-| restart from vc at vdd, trip high and rst low, extracted | recover | 5 | 0.90 | 0.92 | 0.89 | periods |
-| period sigma over mean, 30 seeds at 16 nA, extracted | mismatch | 3 | 0.87 | | | % |
+| period repeat at 160 nA after a 100 us supply ramp, extracted | edges | 0.1 | 0.027 | 0.015 | 0.039 | % |
+| trip falling after rst rises, extracted | comparator | 10 | 1.58 | 2.39 | 1.01 | ns |
+| frequency change from 1.62 to 1.98 V at 27 C, extracted | supply | 3 | 0.49 | 0.50 | 0.42 | % |
+| frequency drift from 0 to 70 C, extracted | temp | 30 | 14.2 | 13.7 | 14.7 | % |
+| start-up after a 10 us supply ramp, worse of 16 and 160 nA, extracted | startup | 5 | 3.80 | 3.62 | 3.90 | periods |
+| start after a 16 nA current arriving 30 us after the supply, extracted | startup | 5 | 3.09 | 2.98 | 3.16 | periods |
+| restart from vc at vdd, trip high and rst low, extracted | recover | 5 | 0.93 | 0.94 | 0.89 | periods |
+| period sigma over mean, 30 seeds at 16 nA, extracted | mismatch | 3 | 0.91 | | | % |
 
-The supply current is bounded at tt only. The drawn wiring adds 4 to 21 fF to every logic net, so
-the one-shot times about 1.7 times longer than on the schematic, the frequency is 12 to 21 % lower and
-the supply current about 12 nA higher at 16 nA. The charge beyond the two mirror branches misses its
-stretch limit at every corner. The charge bench, with each block on its own supply, splits it at tt
-into 74 fC a period in the mirror's comparator and one-shot copies, 189 fC in the comparator, 357 fC in
-the one-shot with the clk load and 201 fC in the phases with their loads, 821 fC in all (extracted).
+The supply current is bounded at tt only. Every figure above is from the redrawn leaves and core, run
+one bench at one corner by `signoff sim`; the schematic figures in parentheses are from the runs made
+before the drawing. The drawing lowers f16 by 3 % on the leaves and by 7 % on the core against the
+schematic, and raises the supply current at 16 nA by 2 to 3 nA. The charge beyond the two mirror
+branches misses its stretch limit at every corner. The charge bench, with each block on its own
+supply, splits it at tt into 43 fC a period in the mirror's comparator and one-shot copies, 82 fC in
+the comparator, 182 fC in the one-shot with the clk and rst loads and 95 fC in the phases with their
+loads, 402 fC in all (extracted leaves).
 
 ## Frequency against control current
 
@@ -88,8 +91,11 @@ the one-shot with the clk load and 201 fC in the phases with their loads, 821 fC
 
 The points come from the curve bench at each corner and the dashed lines from the frequency model
 with the parameters of the model bench at the same corner, both with the leaves extracted. Between
-16 and 160 nA the model stays within 0.7 % of the curve bench's points at tt. The frequency rises a little slower than the
-current, because the comparator's trip rises by 103 to 127 mV over the decade (comparator block bench).
+16 and 160 nA the model, drawn at the nominal current, stays within 0.9 % of the curve bench's points
+at tt; the bench sink draws about 1 % more than its setting, and at the sink's own current the model
+stays within 0.25 % of every point at every corner (curve and model benches, extracted leaves). The
+frequency rises a little slower than the current, because the comparator's trip rises by 96 to
+116 mV over the decade (model bench's trip deck).
 
 ## Waveforms
 
@@ -114,11 +120,13 @@ Every parameter is also taken at the ends of the supply range (1.62 and 1.98 V) 
 temperature range (0 and 70 C) that differ from the corner's own, with one of the two moved at a
 time. Between these points a parameter is interpolated linearly, and its moves along the supply and
 along the temperature add, so the model holds no term in their product. It refuses a supply or a
-temperature outside its points. At tt the trip, which falls by about 1.1 mV/K at 16 nA, gives
-14.9 % of the 13.5 % drift from 0 to 70 C, and the other parameters together take back
-1.3 %. From 1.62 to 1.98 V the switch's injection alone would lower the frequency by 0.9 % and
-the one-shot's charge by 0.8 %, and the mirror ratio and the trip give back a little of that (model,
-each parameter moved alone, with the model bench's parameters at tt).
+temperature outside its points. At tt and a fixed control current of 16.15 nA, the trip, which
+falls by about 1.0 mV/K at 16 nA, gives 14.6 % of the 13.7 % drift from 0 to 70 C, and the other
+parameters together take back 0.9 %. From 1.62 to 1.98 V at that current the switch's injection
+alone would lower the frequency by 0.6 %, and the trip and the mirror ratio give back 0.3 and 0.1 %
+(model, each parameter moved alone, with the model bench's parameters at tt). The bench sink's own
+current rises by 0.6 % over the supply range, which makes up most of the model's 0.45 % shift at the
+sink's setting.
 
 The model bench (`python3 -m gtosc.modelbench`, bench model in `signoff/gt_osc.toml`) writes and
 runs its own decks on the extracted leaves, at the corner that signoff sets and at each supply and
@@ -138,15 +146,15 @@ whole oscillator drew at the corner, beside the transistors'.
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| model against transistors at 16 nA (%) | 3 | 0.14 | 0.15 | 0.14 |
-| model against transistors at 160 nA (%) | 3 | 0.34 | 0.29 | 0.34 |
-| C, 16 nA (fF) | | 1100 | 1221 | 986 |
-| Vtrip at 16 and 160 nA (mV) | | 444, 544 | 490, 583 | 380, 493 |
-| V_od at 16 and 160 nA (mV) | | 61.8, 78.3 | 58.2, 73.2 | 66.5, 84.2 |
-| Q_os (fC) and t_fixed (ns) | | 17.4, 68.8 | 18.3, 122.9 | 15.2, 77.0 |
+| model against transistors at 16 nA (%) | 3 | 0.12 | 0.14 | 0.17 |
+| model against transistors at 160 nA (%) | 3 | 0.24 | 0.13 | 0.28 |
+| C, 16 nA (fF) | | 1053 | 1176 | 938 |
+| Vtrip at 16 and 160 nA (mV) | | 449, 551 | 497, 593 | 383, 498 |
+| V_od at 16 and 160 nA (mV) | | 44.1, 57.6 | 41.6, 53.4 | 47.8, 62.5 |
+| Q_os (fC) and t_fixed (ns) | | 7.38, 30.8 | 8.02, 51.2 | 6.30, 32.9 |
 
 The figures are from the model bench at each corner with the leaves extracted. The comparator's
-delay is 10 to 13 % of the period at 16 nA, because the ramp must pass the static trip by about 60 mV
+delay is 7 to 11 % of the period at 16 nA, because the ramp must pass the static trip by 42 to 48 mV
 before x falls, so the model keeps it as its own term.
 
 ### Supply and temperature
@@ -159,9 +167,9 @@ supply). The transistor figures in parentheses come from those two benches at th
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| frequency change from 1.62 to 1.98 V at 27 C, model (supply bench) (%) | 0.70 (0.62) | 0.14 (0.31) | 0.51 (0.51) |
-| frequency drift from 0 to 70 C, model (temp bench) (%) | 13.54 (13.52) | 13.59 (13.47) | 13.81 (13.78) |
-| largest difference from the transistors over the six points (%) | 0.26 | 0.50 | 0.52 |
+| frequency change from 1.62 to 1.98 V at 27 C, model (supply bench) (%) | 0.45 (0.49) | 0.42 (0.50) | 0.34 (0.42) |
+| frequency drift from 0 to 70 C, model (temp bench) (%) | 14.32 (14.22) | 13.69 (13.66) | 14.80 (14.74) |
+| largest difference from the transistors over the six points (%) | 0.15 | 0.28 | 0.22 |
 
 The figures are from `signoff sim` runs of the model, supply and temp benches at each corner, with the
 leaves extracted. At slow_cold and fast_hot, the points at 27 C and 1.80 V move both the supply and
@@ -181,24 +189,23 @@ and the reset switch's leakage noise during the ramp is not counted.
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| period jitter, rms over the period, estimate (%) | 0.1, stretch | 0.052 | 0.046 | 0.064 |
-| charging copy over the ramp (%) | | 0.041 | 0.037 | 0.047 |
-| comparator at the trip (%) | | 0.024 | 0.020 | 0.032 |
-| one-shot copy over the pulse (%) | | 0.013 | 0.011 | 0.017 |
-| comparator copy (%) | | 0.012 | 0.010 | 0.018 |
-| reset kT/C (%) | | 0.011 | 0.009 | 0.014 |
+| period jitter, rms over the period, estimate (%) | 0.1, stretch | 0.058 | 0.050 | 0.073 |
+| charging copy over the ramp (%) | | 0.044 | 0.039 | 0.051 |
+| comparator at the trip (%) | | 0.031 | 0.025 | 0.042 |
+| one-shot copy over the pulse (%) | | 0.010 | 0.008 | 0.012 |
+| comparator copy (%) | | 0.016 | 0.013 | 0.023 |
+| reset kT/C (%) | | 0.012 | 0.010 | 0.016 |
 
-The figures are from the model bench at each corner, with the leaves extracted, and agree with the
-runs of `python3 -m gtosc.jitter` on its own. Every integral runs from 1 Hz to 100 MHz, and the
+The figures are from the model bench at each corner, with the leaves extracted. Every integral runs from 1 Hz to 100 MHz, and the
 comparator's bandwidth is taken as 1 / (2 t_cmp,static), where t_cmp,static is the time the ramp takes
 from the DC trip to the trip in the oscillator.
 
 ## Start-up and mode changes
 
 At power-up the mirror's gate node rises with vdd and only the control current pulls it down, so the
-first good period begins 3.4 to 3.5 periods after the supply ramp at the worse of 16 and 160 nA
+first good period begins 3.6 to 3.9 periods after the supply ramp at the worse of 16 and 160 nA
 (startup bench, extracted). When the control current arrives after the supply, the oscillator starts
-2.8 to 2.9 periods later. The one-shot answers trip's level and the reset clears the comparator, so a
+3.0 to 3.2 periods later. The one-shot answers trip's level and the reset clears the comparator, so a
 start with the ramp above the trip restarts within one period (recover bench, extracted). After a
 step of the control current from 16 to 160 nA the frequency settles within 2.7 to 4.4 periods, and
 within 1.7 to 2.1 periods after the step back (step bench, schematic; the step bench has not been run
@@ -245,7 +252,8 @@ and every n-well is tied to vdd. The plot is drawn from the GDS by
 ## Integration
 
 The chip's current sink on iin must stay saturated with iin 0.53 V above vss at 160 nA, the lowest
-level over the four crossings, at slow_passives_low (mirror block bench, extracted). Each of clk, phi1 and phi2 is
+level over the four crossings, at slow_passives_low (mirror block bench, the first drawing extracted;
+the redraw kept the mirror's devices and changed only its wiring, which sets no DC level). Each of clk, phi1 and phi2 is
 specified with 20 fF. The substrate under the core is tapped to vss inside it, so the core's vss must
 be the chip's substrate ground.
 
@@ -253,5 +261,7 @@ be the chip's substrate ground.
 
 The model holds no term in the product of the supply and temperature moves, and it has not been
 compared with the transistors at any process between the corners. The step and curve benches
-have not been run on the extracted core, and the step bench not on the extracted leaves. These stand
+have not been run on the extracted core, and the step bench not on the extracted leaves. The
+redrawn leaves and core have not been run at the four crossings of the corners, whose runs in
+`doc/crossings.md` are of the first drawing. These stand
 in `signoff/pending` or are stated here.

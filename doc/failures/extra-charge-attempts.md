@@ -65,11 +65,11 @@ At fast_hot, attempt 5's two changes were also run apart on attempt 4: the reset
 
 | block, charge a period at tt | attempt 4 | attempt 4, kept | attempt 5 | attempt 6 |
 |---|---|---|---|---|
-| mirror's comparator and one-shot copies | 44.0 fC | 43.5 fC | 43.8 fC | 43.4 fC |
-| comparator | 81.5 fC | 81.9 fC | 81.3 fC | 81.1 fC |
-| one-shot, clk and rst loads included | 179.3 fC | 176.6 fC | 153.5 fC | 154.5 fC |
-| phases, both loads included | 94.5 fC | 95.3 fC | 93.5 fC | 91.9 fC |
-| beyond the two branches | 399.3 fC (74.1 %) | 397.3 fC (75.5 %) | 372.0 fC (69.5 %) | 370.9 fC (69.3 %) |
+| mirror's comparator and one-shot copies | 44.0 fC | 43.3 fC | 43.8 fC | 43.4 fC |
+| comparator | 81.5 fC | 82.0 fC | 81.3 fC | 81.1 fC |
+| one-shot, clk and rst loads included | 179.3 fC | 182.2 fC | 153.5 fC | 154.5 fC |
+| phases, both loads included | 94.5 fC | 94.5 fC | 93.5 fC | 91.9 fC |
+| beyond the two branches | 399.3 fC (74.1 %) | 402.0 fC (76.4 %) | 372.0 fC (69.5 %) | 370.9 fC (69.3 %) |
 
 The redraw halves the charge that the drawing had added, but the schematic itself is above the row
 at tt and fast_hot. The one-shot drives rst, so every gate and wire on rst counts in its line:
