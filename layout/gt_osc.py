@@ -329,9 +329,11 @@ def mirror(library):
     """Control current mirror."""
     cell = library.new_cell("gt_mirror")
 
-    # Input (A) and charging (B) units in the order A B B A between dummies, each unit a bottom
-    # device and its cascode on one strip, so ain and achg need no contact to the outside. The
-    # units share vdd in pairs and ichg in the middle, and every gate sits on iin.
+    # Input (A) and charging (B) units in the order A B B A between dummies: the two copies share one
+    # centroid, so a linear gradient of V_T or oxide along the row cancels between them, and the
+    # dummies give the end units the same neighbours as the inner ones. Each unit is a bottom device
+    # and its cascode on one strip, so ain and achg need no contact to the outside. The units share
+    # vdd in pairs and ichg in the middle, and every gate sits on iin.
     unit = "iin:12w12"
     cascode = "iin:1.5w12"
     p = ["icmp", "iin:0.5w5", "acmp", "iin:8w5", "vdd", None, "vdd", "vdd:12w12", "vdd", None,
@@ -375,7 +377,13 @@ def ramp(library):
 
 
 def capacitor(cell, logic, x0, y0):
-    """Timing capacitor of gt_ramp at (x0, y0) over the mirror's matched units, which hold only quiet nets."""
+    """Timing capacitor of gt_ramp at (x0, y0), over the mirror's matched units.
+
+    The kit's MIM rules keep other met3 and via2 off the plate but allow devices, met1 and met2 below it.
+    Under it lie only the mirror's units and their tracks: vdd, iin, ain and achg, which hold still,
+    and ichg, which is vc itself. The bottom plate, on vss, stands between them and vc, and no logic
+    net runs under it, so nothing that switches couples into vc through the plate.
+    """
     px0, py0, px1, py1 = mim(cell, x0, y0, *MIM_SIZE)
 
     # Bottom plate down to the vss rail on a tab below the capacitor, because via2 keeps off capm; the tab
