@@ -12,7 +12,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from gtosc import MeasureError, check_log, jitter, measure, model, post, read_text, wave  # noqa: E402
+from gtosc import MeasureError, check_log, jitter, measure, model, post, read_text, wave, wiring  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CURRENTS = (16, 160)
@@ -295,20 +295,9 @@ def _take(figures, name, deck):
 def wiring_capacitance(text):
     """Sum of the extracted capacitors on vc, in F, from the netlist text."""
     total = 0.0
-    cell = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            cell = words[1]
-        elif words[0].lower() == ".ends":
-            cell = None
-        elif words[0][0] in "cC" and cell in VC_NODES and VC_NODES[cell] in (w.lower() for w in words[1:3]):
-            try:
-                total += float(words[3])
-            except (IndexError, ValueError):
-                raise MeasureError(f"capacitor line in {cell} holds no plain value: {line.strip()}") from None
+    for cell, between in wiring.by_cell(text, "netlist").items():
+        node = VC_NODES.get(cell)
+        total += sum(farads for pair, farads in between.items() if node in (net.lower() for net in pair))
     return total
 
 

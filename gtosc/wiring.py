@@ -19,28 +19,37 @@ def value(text, source, number):
         raise MeasureError(f"{source}: line {number} holds no capacitance in {text!r}") from None
 
 
-def pairs(path):
-    """Wiring capacitance between each pair of nets, in F, keyed by the sorted pair.
+def by_cell(text, source):
+    """Wiring capacitance between each pair of nets, in F, keyed by the sorted pair, for each subcircuit.
 
     Devices (X lines) are passed over, so a MIM or a gate adds nothing.
     """
-    text = read_text(path, "extracted netlist")
-    between = {}
-    inside = False
+    cells = {}
+    cell = None
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
         if head == ".subckt":
-            inside = True
+            cell = words[1]
+            cells.setdefault(cell, {})
         elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("c"):
+            cell = None
+        elif cell is not None and head.startswith("c"):
             if len(words) < 4:
-                raise MeasureError(f"{path}: line {number} is a capacitor without two nets and a value")
+                raise MeasureError(f"{source}: line {number} is a capacitor without two nets and a value")
             pair = tuple(sorted((words[1], words[2])))
-            between[pair] = between.get(pair, 0.0) + value(words[3], path, number)
+            cells[cell][pair] = cells[cell].get(pair, 0.0) + value(words[3], source, number)
+    return cells
+
+
+def pairs(path):
+    """Wiring capacitance between each pair of nets over all subcircuits of an extracted netlist, in F."""
+    between = {}
+    for cell in by_cell(read_text(path, "extracted netlist"), path).values():
+        for pair, farads in cell.items():
+            between[pair] = between.get(pair, 0.0) + farads
     if not between:
         raise MeasureError(f"{path}: no subcircuit with capacitors")
     return between

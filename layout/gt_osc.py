@@ -60,15 +60,9 @@ def via1(cell, x, y):
 
 
 def via2(cell, x, y):
+    """via2 on a met2 pad that runs along a vertical met2 wire; the met3 above is the caller's."""
     square(cell, "via2", x, y, 0.2)
-    rect(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
-    square(cell, "met3", x, y, 0.5)
-
-
-def via3(cell, x, y):
-    square(cell, "via3", x, y, 0.2)
-    square(cell, "met3", x, y, 0.5)
-    square(cell, "met4", x, y, 0.4)
+    rect(cell, "met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
 
 
 def parse(token):
@@ -392,15 +386,13 @@ def capacitor(cell, logic, x0, y0):
     rect(cell, "met2", ground - 0.07, 0.0, ground + 0.07, py0 - 0.3)
     via1(cell, ground, 0.0)
     rect(cell, "met3", min(ground, px0 + 0.5) - 0.25, py0 - 0.6, max(ground, px0 + 0.5) + 0.25, py0 + 0.14)
-    square(cell, "via2", ground, py0 - 0.3, 0.2)
-    rect(cell, "met2", ground - 0.14, py0 - 0.485, ground + 0.14, py0 - 0.115)
+    via2(cell, ground, py0 - 0.3)
 
     # Top plate down to the core's vc line and on to the switch
     drain, pad = logic.ports["vc"]
     line = LINES["vc"]
     rect(cell, "met2", drain - 0.07, pad, drain + 0.07, line + 0.2)
-    square(cell, "via2", drain, line, 0.2)
-    rect(cell, "met2", drain - 0.14, line - 0.185, drain + 0.14, line + 0.185)
+    via2(cell, drain, line)
     rect(cell, "met3", drain - 0.36, line - 0.17, drain + 0.36, line + 0.17)
     square(cell, "via3", drain, line, 0.2)
     rect(cell, "met4", drain - 0.2, line - 0.2, drain + 0.2, py0 + 0.735)
@@ -522,9 +514,8 @@ def floorplan(built):
         origins[name] = (x, 0.0)
         x += built[name][1].width
     mirror = built["gt_mirror"][1]
-    shift = 0.0
-    origins["gt_mirror"] = (shift, MIRROR_Y)
-    centre = mirror.ports["ichg"][0] + shift
+    origins["gt_mirror"] = (0.0, MIRROR_Y)
+    centre = mirror.ports["ichg"][0]
     mim = (centre - MIM_SIZE[0] / 2 - 0.14, MIRROR_Y + mirror.edges["p"])
     return origins, mim
 
@@ -562,8 +553,7 @@ def core(library, built, origins):
             line = LINES[net]
             if not (name == "gt_ramp" and net == "vc"):
                 rect(cell, "met2", x - 0.07, min(y, line), x + 0.07, max(y, line))
-                square(cell, "via2", x, line, 0.2)
-                rect(cell, "met2", x - 0.14, line - 0.185, x + 0.14, line + 0.185)
+                via2(cell, x, line)
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
     for net, (low, high) in spans.items():
