@@ -7,7 +7,7 @@ RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 CORNER ?= tt
 VDD ?= 1.8
 
-.PHONY: setup demo test pytest layout signoff sizing plots crossings clean
+.PHONY: setup demo test pytest layout signoff sizing plots crossings trimsweep clean
 
 # Install the Python package and its test and plot extras
 setup:
@@ -28,13 +28,18 @@ layout: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# Run the configurations side by side, since the drawn core's runs fill the cores that the model
+# bench leaves idle at the end of the leaves' run, then print each log in turn
 signoff: layout
-	@mkdir -p build; status=0; for config in $(RUNS); do \
+	@mkdir -p build; pids=""; for config in $(RUNS); do \
+	  echo "== signoff run $$config started, log in build/signoff-$$(basename $$config .toml).log"; \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
 	  cat build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF FAIL\|^SIGNOFF ERROR' && status=1; \
-	  [ $$code -le 0 ] || status=1; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF PASS\|^SIGNOFF OPEN' || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -50,10 +55,12 @@ plots: layout
 	  signoff sim signoff/gt_osc.toml model --corner $$corner --out build/signoff/gt_osc.sim.model_$$corner || exit 1; \
 	  signoff sim signoff/gt_osc.toml supply --corner $$corner --out build/signoff/gt_osc.sim.supply_$$corner || exit 1; \
 	  signoff sim signoff/gt_osc.toml temp --corner $$corner --out build/signoff/gt_osc.sim.temp_$$corner || exit 1; \
+	  signoff sim signoff/gt_osc.toml trim --corner $$corner --out build/signoff/gt_osc.sim.trim_$$corner || exit 1; \
 	done
 	$(PYTHON) -m gtosc.plot waves build/signoff/gt_osc.sim.freq/spec/freq/tt 1.8 doc/waveforms.png
 	$(PYTHON) -m gtosc.plot curve $(foreach corner,tt slow_cold fast_hot,build/signoff/gt_osc.sim.curve_$(corner)/spec/curve/$(corner) build/signoff/gt_osc.sim.model_$(corner)/spec/model/$(corner)/model_parameters.txt) doc/curve.png
 	$(PYTHON) -m gtosc.plot range $(foreach corner,tt slow_cold fast_hot,build/signoff/gt_osc.sim.supply_$(corner)/spec/supply/$(corner)_temp_27 build/signoff/gt_osc.sim.temp_$(corner)/spec/temp/$(corner) build/signoff/gt_osc.sim.model_$(corner)/spec/model/$(corner)/model_parameters.txt) doc/range.png
+	$(PYTHON) -m gtosc.plot trim $(foreach corner,tt slow_cold fast_hot,build/signoff/gt_osc.sim.model_$(corner)/spec/model/$(corner)/model_parameters.txt build/signoff/gt_osc.sim.trim_$(corner)/spec/trim/$(corner)/command.log) doc/trim.png
 	$(PYTHON) layout/plot.py build/gds/gt_osc.gds doc/layout.png
 
 # Run the block benches and the freq and edges benches at the four crossings, and the freq bench on the
@@ -68,6 +75,13 @@ crossings: layout
 	  xargs -P $(JOBS) -L 1 sh -c 'echo "running $$1 at $$2 ($$0)"; signoff sim benches/crossings/$$0.toml $$1 --corner $$2 \
 	    --out build/crossings/$$0_$$1_$$2 > build/crossings/$$0_$$1_$$2.log 2>&1 || echo "FAILED $$1 at $$2 ($$0)"'
 	@grep -h "^[a-z]* [a-z_]*: " build/crossings/*.log
+
+# Run every trim code at 16 nA at tt on the extracted core, four at a time, and write the sweep note.
+# The note is written from the runs that finished even when some failed, and the target then fails.
+TRIMSWEEP := build/signoff/gt_osc_core.sim.trimsweep
+trimsweep: layout
+	signoff sim signoff/gt_osc_core.toml trimsweep --corner tt --out $(TRIMSWEEP); status=$$?; \
+	  $(PYTHON) -m gtosc.trim note $(TRIMSWEEP)/spec/trimsweep/tt doc/trimsweep.md || exit 1; exit $$status
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@ vmirror supmirror 0 {vdd}
 vcomparator supcomparator 0 {vdd}
 voneshot suponeshot 0 {vdd}
 vphases supphases 0 {vdd}
+vtrim suptrim 0 {vdd}
 vbench vbench 0 1.8
 
 * control current through the bench sink
@@ -18,6 +19,8 @@ viin iin iin_sink 0
 * blocks and their loads
 xmirror supmirror iin vc x ios gt_mirror
 xramp vc rst 0 gt_ramp
+xtrim vc 0 trim0 trim1 trim2 trim3 trim4 trim5 gt_trim
+xcode suptrim 0 trim0 trim1 trim2 trim3 trim4 trim5 gt_code code=32
 xcomparator supcomparator 0 vc rst x trip gt_comparator
 xoneshot suponeshot 0 trip ios rst clk gt_oneshot
 xphases supphases 0 rst phi1 phi2 gt_phases

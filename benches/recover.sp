@@ -11,10 +11,13 @@ iref vbench ref dc 16n
 xsink iin ref 0 gt_sink
 
 * oscillator and its loads
-xdut vdd 0 iin clk phi1 phi2 gt_osc
+xdut vdd 0 iin clk phi1 phi2 trim0 trim1 trim2 trim3 trim4 trim5 gt_osc
 cclk clk 0 20f
 cphi1 phi1 0 20f
 cphi2 phi2 0 20f
+
+* reset code
+xcode vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 gt_code code=32
 
 * start with vc at the supply, trip high and rst low
 .ic v(xdut.vc)={vdd} v(xdut.trip)={vdd} v(xdut.rst)=0 v(clk)=0

@@ -18,10 +18,13 @@ xenable iin enable sink 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 venable enable 0 pwl(0 0 {enable_start} 0 {enable_start + enable_rise} 1.8)
 
 * oscillator and its loads
-xdut vdd 0 iin clk phi1 phi2 gt_osc
+xdut vdd 0 iin clk phi1 phi2 trim0 trim1 trim2 trim3 trim4 trim5 gt_osc
 cclk clk 0 20f
 cphi1 phi1 0 20f
 cphi2 phi2 0 20f
+
+* reset code
+xcode vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 gt_code code=32
 
 .save v(clk) v(vdd) v(enable)
 

@@ -314,13 +314,15 @@ gt_osc period and reset pulse at 16 nA
 .include {header}
 .include {netlist}
 .include {wiring}
+.include {fixture}
 
 vdd vdd 0 {{vdd}}
 icontrol iin 0 dc {control}
-xdut vdd 0 iin clk phi1 phi2 gt_osc
+xdut vdd 0 iin clk phi1 phi2 trim0 trim1 trim2 trim3 trim4 trim5 gt_osc
 cclk clk 0 20f
 cphi1 phi1 0 20f
 cphi2 phi2 0 20f
+xcode vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 gt_code code=32
 
 * Start with trip high, because an operating point with trip free can settle at the latch's balance.
 .ic v(xdut.vc)=0 v(xdut.trip)={{vdd}}
@@ -407,7 +409,7 @@ def run(folder, header, netlist, vdd, temp):
     text = _ngspice(
         folder,
         "timing.sp",
-        TIMING_DECK.format(**common, wiring=ROOT / "cells" / "gt_osc.spice", stop=TIMING_STOP, pulse=PULSE),
+        TIMING_DECK.format(**common, wiring=ROOT / "cells" / "gt_osc.spice", fixture=ROOT / "benches" / "fixture.spice", stop=TIMING_STOP, pulse=PULSE),
     )
     timing = _figures(text, ("period_s", "oneshot_s", "ramp_s", "trip_v"), "timing.sp")
     print("reading the spectra", flush=True)

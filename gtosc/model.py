@@ -26,6 +26,7 @@ TABLE = (
     Parameter("i160_na", "nA", 1e-9, "mirror, iin through the bench sink set to 160 nA"),
     Parameter("c16_ff", "fF", 1e-15, "capacitance, AC on vc from Vrst to Vtrip at 16 nA"),
     Parameter("c160_ff", "fF", 1e-15, "capacitance, AC on vc from Vrst to Vtrip at 160 nA"),
+    Parameter("cunit_ff", "fF", 1e-15, "capacitance, C at code 63 less C at code 0, over 63, from Vrst to Vtrip at 16 nA"),
     Parameter("kchg16", "", 1.0, "mirror, ichg over iin along the ramp at 16 nA"),
     Parameter("kchg160", "", 1.0, "mirror, ichg over iin along the ramp at 160 nA"),
     Parameter("leak_pa", "pA", 1e-12, "capacitance, DC current out of vc along the ramp"),
@@ -41,6 +42,9 @@ TABLE = (
     Parameter("tos_fixed_ns", "ns", 1e-9, "timing, rst width at 16 and 160 nA"),
 )
 UNITS = {parameter.name: parameter for parameter in TABLE}
+# Trim code that the parameters other than cunit_ff are measured at, and the register's reset code
+RESET_CODE = 32
+CODES = range(64)
 
 
 def _si(self, name):
@@ -57,9 +61,11 @@ def _between(p, current, low, high):
     return low + (high - low) * share
 
 
-def capacitance(p, current):
-    """C on vc, averaged over the swing, in F."""
-    return _between(p, current, p.si("c16_ff"), p.si("c160_ff"))
+def capacitance(p, current, code=RESET_CODE):
+    """C(code) = C(32) + (code - 32) C_unit on vc, averaged over the swing, in F."""
+    if code not in CODES:
+        raise ValueError(f"trim code {code} lies outside 0 to 63")
+    return _between(p, current, p.si("c16_ff"), p.si("c160_ff")) + (code - RESET_CODE) * p.si("cunit_ff")
 
 
 def charge_current(p, current):
@@ -78,15 +84,15 @@ def reset_voltage(p, current):
     return p.si("ron_kohm") * ichg + p.si("vinject_mv")
 
 
-def ramp_time(p, current):
+def ramp_time(p, current, code=RESET_CODE):
     """C (Vtrip - Vrst) / (k_chg I - I_leak), in s."""
-    return capacitance(p, current) * (trip_voltage(p, current) - reset_voltage(p, current)) / charge_current(p, current)
+    return capacitance(p, current, code) * (trip_voltage(p, current) - reset_voltage(p, current)) / charge_current(p, current)
 
 
-def comparator_time(p, current):
+def comparator_time(p, current, code=RESET_CODE):
     """t_cmp, in s: the ramp must pass the static trip by V_od before rst rises."""
     overdrive = _between(p, current, p.si("vod16_mv"), p.si("vod160_mv"))
-    return capacitance(p, current) * overdrive / charge_current(p, current)
+    return capacitance(p, current, code) * overdrive / charge_current(p, current)
 
 
 def oneshot_time(p, current):
@@ -95,11 +101,11 @@ def oneshot_time(p, current):
     return p.si("qos_fc") / ios + p.si("tos_fixed_ns")
 
 
-def period(p, current):
-    """T = C (Vtrip - Vrst) / (k_chg I - I_leak) + t_cmp + t_os, in s."""
+def period(p, current, code=RESET_CODE):
+    """T = C(code) (Vtrip - Vrst) / (k_chg I - I_leak) + t_cmp + t_os, in s."""
     if not p.si("i16_na") / 2 <= current <= 2 * p.si("i160_na"):
         raise ValueError(f"control current {current:.3g} A lies outside the runs the parameters come from")
-    return ramp_time(p, current) + comparator_time(p, current) + oneshot_time(p, current)
+    return ramp_time(p, current, code) + comparator_time(p, current, code) + oneshot_time(p, current)
 
 
 @dataclass(frozen=True)
@@ -139,9 +145,9 @@ def at(m, vdd=None, temp=None):
     return check(Parameters(**values))
 
 
-def frequency(m, current, vdd=None, temp=None):
-    """f = 1/T at the control current I (A), in Hz, at vdd (V) and temp (C), the corner's by default."""
-    return 1 / period(at(m, vdd, temp), current)
+def frequency(m, current, vdd=None, temp=None, code=RESET_CODE):
+    """f = 1/T at the control current I (A) and trim code, in Hz, at vdd (V) and temp (C), the corner's by default."""
+    return 1 / period(at(m, vdd, temp), current, code)
 
 
 def sink_frequency(m, vdd=None, temp=None):
@@ -197,7 +203,7 @@ def _parameters(path, block):
 
 def check(p):
     """Reject parameters that give no ramp or no pulse."""
-    for name in ("i16_na", "c16_ff", "c160_ff", "kchg16", "kchg160", "kos16", "kos160", "qos_fc", "vdd_v"):
+    for name in ("i16_na", "c16_ff", "c160_ff", "cunit_ff", "kchg16", "kchg160", "kos16", "kos160", "qos_fc", "vdd_v"):
         if not getattr(p, name) > 0:
             raise MeasureError(f"parameter {name} = {getattr(p, name)} must be positive")
     if not p.i160_na > p.i16_na:
@@ -207,4 +213,6 @@ def check(p):
             raise MeasureError(f"the leakage exceeds ichg at {current * 1e9:.0f} nA")
         if not trip_voltage(p, current) > reset_voltage(p, current):
             raise MeasureError(f"the trip lies below the reset level at {current * 1e9:.0f} nA")
+        if not capacitance(p, current, CODES[0]) > 0:
+            raise MeasureError(f"C on vc at code 0 is not positive at {current * 1e9:.0f} nA")
     return p

@@ -1,9 +1,6 @@
 # Model bench
 
-import copy
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,26 +9,27 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from gtosc import MeasureError, check_log, jitter, measure, model, post, read_text, wave, wiring  # noqa: E402
+from gtosc import MeasureError, jitter, measure, model, post, read_text, trim, wave, wiring  # noqa: E402
+from gtosc.bench import Bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CURRENTS = (16, 160)
+TRIM_ENDS = (model.CODES[0], model.CODES[-1])
 SETTLED_COUNT = 8
-PROBE_HZ = 10
+# Probe C at 10 kHz, near 1/(pi T) for a 30 us ramp. At 10 Hz the leakage of an off trim switch
+# shunts its floating plate and reads part of the bit as on.
+PROBE_HZ = 10e3
 # Capacitance points below the trip, in V: even steps up to 60 mV short of it, then closer, because C
 # falls steeply over the last few mV as x starts to follow vc
 RAMP_POINTS = 12
 NEAR_TRIP = (0.04, 0.025, 0.015, 0.01, 0.006, 0.004, 0.0025, 0.0015, 0.001)
 SWEEP = "v-sweep"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 # The specification's ranges, whose ends the model takes its supply and temperature points at
 SUPPLY_RANGE = (1.62, 1.98)
 TEMPERATURE_RANGE = (0.0, 70.0)
-ANALYSIS_TEMP = re.compile(r"analysis at TEMP = (\S+)")
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 # Wiring on vc in the extracted cells, by cell and its own name for the node
-VC_NODES = {"gt_ramp": "vc", "gt_comparator": "vc", "gt_mirror": "ichg"}
+VC_NODES = {"gt_ramp": "vc", "gt_trim": "vc", "gt_comparator": "vc", "gt_mirror": "ichg"}
 
 SUPPLIES = """
 vdd vdd 0 {vdd}
@@ -142,7 +140,12 @@ vchgheld chgheld 0 0.25
 voscmp ioscmp 0 0.3
 vvc vc 0 dc 0 ac 1
 xramp vc rst 0 gt_ramp
+xtrim vc 0 trim0 trim1 trim2 trim3 trim4 trim5 gt_trim
 xcomparator vdd 0 vc rst x trip gt_comparator
+
+* trim code, changed by alterparam
+.param code=32
+xcode vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 gt_code code={code}
 
 * switch on, rst from a kit inverter, 1 mV on vc
 vlow low 0 0
@@ -176,10 +179,29 @@ let c{current}_{index} = imag(-i(vvc))/(2*pi*{probe})
 print c{current}_{index}
 """
 
+# The ends of the trim at 16 nA, after the runs at the reset code. reset reloads the circuit, which
+# puts iref and irefcmp back at 16 nA.
+CAPACITANCE_CODE = """
+alterparam code = {code}
+reset
+"""
+
+CAPACITANCE_CODE_POINT = """
+alter vvc dc = {level:.6f}
+op
+let state{code}code_{index} = v(trip)
+print state{code}code_{index}
+ac lin 1 {probe} {probe}
+let c{code}code_{index} = imag(-i(vvc))/(2*pi*{probe})
+print c{code}code_{index}
+"""
+
 TIMING = SUPPLIES + """
 xsink iin ref 0 gt_sink
 xmirror vdd iin vc x ios gt_mirror
 xramp vc rst 0 gt_ramp
+xtrim vc 0 trim0 trim1 trim2 trim3 trim4 trim5 gt_trim
+xcode vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 gt_code code=32
 xcomparator vdd 0 vc rst x trip gt_comparator
 xoneshot vdd 0 trip ios rst clk gt_oneshot
 xphases vdd 0 rst phi1 phi2 gt_phases
@@ -209,82 +231,6 @@ wrdata timing160.txt vc rst
 .endc
 .end
 """
-
-class Bench:
-    def __init__(self):
-        environment = {}
-        for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
-            value = os.environ.get(key)
-            if not value:
-                raise MeasureError(f"{key} is not set")
-            environment[key] = value
-        self.folder = Path(environment["SIGNOFF_DIR"])
-        if not self.folder.is_dir():
-            raise MeasureError(f"SIGNOFF_DIR {self.folder} is not a folder")
-        self.header = Path(environment["SIGNOFF_HEADER"])
-        self.netlist = Path(environment["SIGNOFF_NETLIST"])
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise MeasureError(f"{path} is not a file")
-        self.vdd = _number("SIGNOFF_VDD", environment["SIGNOFF_VDD"])
-        self.temp = _number("SIGNOFF_TEMP", environment["SIGNOFF_TEMP"])
-        if self.vdd <= 0:
-            raise MeasureError(f"SIGNOFF_VDD {self.vdd} is not a positive voltage")
-        self.moved = False
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
-
-    def point(self, vdd, temp):
-        """The same bench at another supply and temperature of the corner's process, in a folder of its own."""
-        other = copy.copy(self)
-        other.vdd, other.temp, other.moved = vdd, temp, True
-        other.folder = self.folder / f"point_{vdd:g}V_{temp:g}C"
-        other.folder.mkdir(exist_ok=True)
-        (other.folder / ".spiceinit").write_text(SPICEINIT)
-        return other
-
-    def run(self, name, title, body, includes=()):
-        """Write a deck into the run folder, run ngspice on it and return the figures it printed."""
-        files = [self.header, self.netlist, *includes, ROOT / "benches" / "fixture.spice"]
-        lines = [f"gt_osc model: {title}", *(f".include {path}" for path in files)]
-        if self.moved:
-            # Set the point's supply and temperature after the header, because ngspice keeps the last of each
-            lines += [f".param vdd={self.vdd:g}", f".temp {self.temp:g}"]
-        lines.append(body)
-        (self.folder / f"{name}.sp").write_text("\n".join(lines))
-        print(f"running deck {name}", flush=True)
-        # stdout and stderr are read apart: ngspice's notes on stderr could land inside a printed line
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        text = result.stdout
-        (self.folder / f"{name}.log").write_text(result.stdout + "\n* stderr\n" + result.stderr)
-        if result.returncode != 0:
-            raise MeasureError(f"deck {name}: ngspice exited with {result.returncode}, see {name}.log")
-        check_log(result.stdout + result.stderr, name)
-        temperatures = {float(value) for value in ANALYSIS_TEMP.findall(text)}
-        if not temperatures or any(abs(value - self.temp) > 0.05 for value in temperatures):
-            raise MeasureError(f"deck {name}: ran at {sorted(temperatures)} C, not at {self.temp} C")
-        figures = {}
-        for key, value in FIGURE.findall(text):
-            try:
-                figures[key] = float(value)
-            except ValueError:
-                raise MeasureError(f"deck {name}: {key} = {value} is not a number") from None
-            if not np.isfinite(figures[key]):
-                raise MeasureError(f"deck {name}: {key} = {value}")
-        return figures
-
-    def read(self, name, columns, scale="time"):
-        return wave.read(self.folder / name, columns, scale)
-
-
-def _number(key, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{key} {text!r} is not a number") from None
-    if not np.isfinite(value):
-        raise MeasureError(f"{key} {text!r} is not finite")
-    return value
-
 
 def _take(figures, name, deck):
     if name not in figures:
@@ -386,11 +332,15 @@ def parameters(bench):
             CAPACITANCE_POINT.format(current=current, index=index, level=level, probe=PROBE_HZ)
             for index, level in enumerate(levels[current])
         ]
+    for code in TRIM_ENDS:
+        runs.append(CAPACITANCE_CODE.format(code=code))
+        runs += [CAPACITANCE_CODE_POINT.format(code=code, index=index, level=level, probe=PROBE_HZ) for index, level in enumerate(levels[16])]
     capacitance = bench.run("capacitance", "capacitance and leakage on vc", CAPACITANCE.replace("{runs}", "".join(runs)))
-    for current in CURRENTS:
-        for index in range(len(levels[current])):
-            if _take(capacitance, f"state{current}_{index}", "capacitance") > bench.vdd / 2:
-                raise MeasureError(f"trip is high at point {index} of the {current} nA capacitance sweep")
+    states = [(f"state{current}_{index}", f"{current} nA") for current in CURRENTS for index in range(len(levels[current]))]
+    states += [(f"state{code}code_{index}", f"16 nA code {code}") for code in TRIM_ENDS for index in range(len(levels[16]))]
+    for name, sweep in states:
+        if _take(capacitance, name, "capacitance") > bench.vdd / 2:
+            raise MeasureError(f"trip is high at point {name.rpartition('_')[2]} of the {sweep} capacitance sweep")
 
     # Averages over the swing
     values = dict(corner)
@@ -418,6 +368,15 @@ def parameters(bench):
         injected.append(low - ron * 1e3 * kchg * currents[current])
 
     values["leak_pa"] = float(np.mean(leaks))
+
+    # C_unit from the ends of the trim, over the 16 nA swing
+    ends = {}
+    swing = np.append(levels[16], trips[16])
+    for code in TRIM_ENDS:
+        c = [_take(capacitance, f"c{code}code_{index}", "capacitance") for index in range(len(levels[16]))]
+        c.append(c[-1])
+        ends[code] = 1e15 * mean_over(swing, c, levels[16][0], trips[16])
+    values["cunit_ff"] = (ends[TRIM_ENDS[1]] - ends[TRIM_ENDS[0]]) / (TRIM_ENDS[1] - TRIM_ENDS[0])
     values["ron_kohm"] = ron
     values["vinject_mv"] = 1e3 * float(np.mean(injected))
 
@@ -438,6 +397,7 @@ def parameters(bench):
         "kcmp16": _take(mirror, "kcmp16", "mirror"),
         "kcmp160": _take(mirror, "kcmp160", "mirror"),
         "c_wire_ff": 1e15 * wiring_capacitance(bench.netlist.read_text()),
+        **{f"c16_code{code}_ff": value for code, value in ends.items()},
     }
     for current in CURRENTS:
         start, crossing, rise, end, level = cycles[current]
@@ -517,6 +477,14 @@ def main():
             figures.append((f"iin{current}_na", iin * 1e9))
         figures += across(found, bench.vdd)
 
+        # Whole oscillator at the ends of the trim, 16 nA, each run as long as the model's period allows
+        for code in TRIM_ENDS:
+            expected = 1 / model.frequency(found, 16e-9, bench.vdd, bench.temp, code)
+            transistors, iin = trim.run_code(bench, code, trim.stop_us(code, {code: 1.1 * expected}))
+            predicted = model.frequency(found, iin, bench.vdd, bench.temp, code)
+            errors[f"code{code}"] = 100 * abs(predicted - transistors) / transistors
+            figures += [(f"f16_code{code}_model_khz", predicted / 1e3), (f"f16_code{code}_tran_khz", transistors / 1e3)]
+
         # Estimate the period jitter at 16 nA from .noise, since ngspice has no periodic noise analysis
         noise = jitter.run(bench.folder / "jitter", bench.header, bench.netlist, bench.vdd, bench.temp)
         figures += [(name if name.startswith("jitter_") else f"jitter_{name}", value) for name, value in noise.items()]
@@ -526,6 +494,7 @@ def main():
 
     print(f"err16_pct = {errors[16]:.4g}")
     print(f"err160_pct = {errors[160]:.4g}")
+    print(f"errtrim_pct = {max(errors[f'code{code}'] for code in TRIM_ENDS):.4g}")
     for name, value in figures:
         print(f"{name} = {value:.7g}")
     for parameter in model.TABLE[2:]:

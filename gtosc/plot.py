@@ -1,6 +1,7 @@
 # Waveform plot of a freq run
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ os.environ.setdefault("MPLBACKEND", "Agg")
 
 import numpy as np  # noqa: E402
 
-from gtosc import MeasureError, measure, wave  # noqa: E402
+from gtosc import MeasureError, measure, read_text, wave  # noqa: E402
 from gtosc.post import CURRENTS  # noqa: E402
 
 TRACES = (("vc", "vc"), ("trip", "trip"), ("rst", "rst"), ("clk", "clk"), ("phi1", "phi1"), ("phi2", "phi2"))
@@ -165,14 +166,69 @@ def across(supply_folders, temperature_folders, models, output):
 
 
 CORNER_VDD = {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
+TARGET_KHZ = 32.768
+TRIM_POINT = re.compile(r"^f_code(\d+)_khz = (\S+)\s*$", re.MULTILINE)
+
+
+def trim_points(path):
+    """Codes and frequencies in kHz that a trim run printed, by code."""
+    path = Path(path)
+    print(f"reading {path}", flush=True)
+    points = {}
+    for code, text in TRIM_POINT.findall(read_text(path, "trim run log")):
+        try:
+            points[int(code)] = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}: f_code{code}_khz = {text} is not a number") from None
+    if not points:
+        raise MeasureError(f"{path}: no f_codeN_khz line")
+    return dict(sorted(points.items()))
+
+
+def trim(models, logs, output):
+    """Plot f at 16 nA against the trim code: each model as a line, each trim run's codes as points."""
+    import matplotlib.pyplot as plt
+
+    from gtosc import model
+
+    fig, axis = plt.subplots(figsize=(5, 3.6), dpi=80)
+    colours = {}
+    for path in map(Path, models):
+        print(f"reading {path}", flush=True)
+        found = model.read(path)
+        current = found.corner.si("i16_na")
+        frequencies = [model.frequency(found, current, code=code) / 1e3 for code in model.CODES]
+        (line,) = axis.plot(list(model.CODES), frequencies, linewidth=1, linestyle="--", label=f"{path.parent.name}, model")
+        colours[path.parent.name] = line.get_color()
+    found = {}
+    for path in map(Path, logs):
+        points = trim_points(path)
+        found[path.parent.name] = points
+        axis.plot(list(points), list(points.values()), marker="o", markersize=4, linewidth=0, color=colours.get(path.parent.name), label=f"{path.parent.name}, transistors")
+
+    # Mark the target
+    axis.axhline(TARGET_KHZ, color="grey", linewidth=1, alpha=0.6)
+    axis.set_xlim(0, 63)
+    axis.set_xticks([0, 8, 16, 24, 32, 40, 48, 56, 63])
+    axis.tick_params(labelsize=8)
+    axis.set_xlabel("trim code", fontsize=9)
+    axis.set_ylabel("frequency at 16 nA (kHz)", fontsize=9)
+    axis.set_title("gt_osc, leaf cells extracted, frequency against trim code", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(output)
+    plt.close(fig)
+    return found
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 3 or argv[0] not in ("waves", "curve", "range") or (argv[0] == "waves" and len(argv) != 4):
+    if len(argv) < 3 or argv[0] not in ("waves", "curve", "range", "trim") or (argv[0] == "waves" and len(argv) != 4):
         print("usage: python3 -m gtosc.plot waves RUN_FOLDER VDD OUTPUT.png", file=sys.stderr)
         print("       python3 -m gtosc.plot curve RUN_FOLDER... [MODEL_PARAMETERS.txt...] OUTPUT.png", file=sys.stderr)
         print("       python3 -m gtosc.plot range SUPPLY_OR_TEMP_FOLDER... MODEL_PARAMETERS.txt... OUTPUT.png", file=sys.stderr)
+        print("       python3 -m gtosc.plot trim MODEL_PARAMETERS.txt... TRIM_RUN.log... OUTPUT.png", file=sys.stderr)
         return 2
     try:
         if argv[0] == "waves":
@@ -198,6 +254,17 @@ def main(argv=None):
             if unknown:
                 raise MeasureError(f"run folder {unknown[0]!r} is not named after a corner")
             across(supply, temperature, models, output)
+        elif argv[0] == "trim":
+            inputs, output = argv[1:-1], argv[-1]
+            models = [path for path in inputs if path.endswith(".txt")]
+            logs = [path for path in inputs if path.endswith(".log")]
+            unknown = [path for path in inputs if path not in models + logs]
+            if unknown:
+                raise MeasureError(f"{unknown[0]} is neither a parameter file (.txt) nor a trim run log (.log)")
+            unknown = [Path(path).parent.name for path in models + logs if Path(path).parent.name not in CORNER_VDD]
+            if unknown:
+                raise MeasureError(f"run folder {unknown[0]!r} is not named after a corner")
+            trim(models, logs, output)
         else:
             inputs, output = argv[1:-1], argv[-1]
             models = [path for path in inputs if path.endswith(".txt")]

@@ -19,6 +19,7 @@ FREQ_COLUMNS = ("clk", "phi1", "phi2", "rst", "trip", "vc", "idd", "iin")
 SUPPLY_FILES = {"162": 1.62, "180": 1.80, "198": 1.98}
 TEMPERATURES = ("0", "27", "70")
 CURRENTS = ("16", "25", "40", "63", "100", "160")
+TRIM_CODES = 64
 
 
 @contextmanager
@@ -222,6 +223,43 @@ def step(folder, vdd):
     return [("settle_up_periods", up), ("settle_down_periods", down), ("settle_periods", max(up, down))]
 
 
+def trim_steps(codes, capacitances):
+    """Each step of C between neighbouring codes over C_unit = (C(63) - C(0)) / 63, from code 0 up."""
+    codes = np.asarray(codes)
+    if codes.size != TRIM_CODES or np.any(np.sort(codes) != np.arange(TRIM_CODES)):
+        raise MeasureError(f"the codes run {codes.size} times and must be 0 to {TRIM_CODES - 1}, each once")
+    order = np.argsort(codes)
+    values = np.asarray(capacitances, dtype=float)[order]
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("a capacitance is not a positive number")
+    unit = (values[-1] - values[0]) / (TRIM_CODES - 1)
+    if not unit > 0:
+        raise MeasureError(f"C at code {TRIM_CODES - 1} does not exceed C at code 0")
+    return np.diff(values) / unit, unit
+
+
+def trimdnl(folder, vdd):
+    path = folder / "trimdnl.txt"
+    print("reading trimdnl.txt", flush=True)
+    rows = []
+    for number, line in enumerate(read_text(path, "capacitance table").splitlines(), 1):
+        fields = line.split()
+        try:
+            code, value = int(fields[0]), float(fields[1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}: line {number} is not 'code capacitance'") from None
+        if len(fields) != 2:
+            raise MeasureError(f"{path}: line {number} is not 'code capacitance'")
+        rows.append((code, value))
+    with _about("trimdnl.txt"):
+        steps, unit = trim_steps([code for code, _ in rows], [value for _, value in rows])
+    figures = [("cunit_ff", unit * 1e15), ("step_min", steps.min()), ("step_max", steps.max())]
+    figures.append(("step_min_code", int(np.argmin(steps)) + 1))
+    figures.append(("step_max_code", int(np.argmax(steps)) + 1))
+    figures.append(("dnl_max", float(np.abs(steps - 1).max())))
+    return figures
+
+
 BENCHES = {
     "freq": freq,
     "supply": supply,
@@ -232,6 +270,7 @@ BENCHES = {
     "recover": recover,
     "step": step,
     "edges": edges,
+    "trimdnl": trimdnl,
 }
 
 

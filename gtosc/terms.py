@@ -7,7 +7,7 @@ from gtosc import MeasureError, model
 # The parameters behind each term of T = C (Vtrip - Vrst) / (k_chg I - I_leak) + C V_od / (k_chg I - I_leak) + t_os,
 # in the order in which they are taken from the second set
 GROUPS = (
-    ("C on vc", ("c16_ff", "c160_ff")),
+    ("C on vc", ("c16_ff", "c160_ff", "cunit_ff")),
     ("swing Vtrip - Vrst", ("vtrip16_mv", "vtrip160_mv", "ron_kohm", "vinject_mv")),
     ("comparator overdrive V_od", ("vod16_mv", "vod160_mv")),
     ("one-shot t_os", ("kos16", "kos160", "qos_fc", "tos_fixed_ns")),

@@ -3,6 +3,7 @@
 
 import os
 import sys
+from types import SimpleNamespace
 
 import gdstk
 
@@ -13,7 +14,7 @@ LAYERS = {
     "capm": (89, 44), "hvtp": (78, 44), "lvtn": (125, 44), "nsdm": (93, 44), "psdm": (94, 20),
     "npc": (95, 20), "urpm": (79, 20),
 }
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 GRID = 0.005
 
 # Logic rows: vss rail at y = 0, N row, channel of met1 tracks, P row, vdd rail
@@ -63,6 +64,18 @@ def via2(cell, x, y):
     """via2 on a met2 pad that runs along a vertical met2 wire; the met3 above is the caller's."""
     square(cell, "via2", x, y, 0.2)
     rect(cell, "met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+
+
+def tap_rail(cell, y, width, implant, start=0.0):
+    """A tap strip under a met1 rail from start to width, contacted along its length."""
+    rect(cell, "tap", start + 0.2, y - 0.205, width - 0.2, y + 0.205)
+    rect(cell, implant, start, y - 0.33, width, y + 0.33)
+    rect(cell, "li", start + 0.2, y - 0.085, width - 0.2, y + 0.085)
+    for x in column(start + 0.3, width - 0.3, 0.17, CONTACT):
+        square(cell, "licon", x, y, 0.17)
+    for x in column(start + 0.3, width - 0.3, 0.17, 0.38):
+        square(cell, "mcon", x, y, 0.17)
+    rect(cell, "met1", start, y - 0.24, width, y + 0.24)
 
 
 def parse(token):
@@ -276,16 +289,8 @@ class Logic:
         """Tap strips under met1 rails along the whole row, and the well over the P row."""
         cell = self.cell
         for y, implant, side in ((0.0, "psdm", "n"), (self.top, "nsdm", "p")):
-            if not self.rails[side]:
-                continue
-            rect(cell, "tap", 0.2, y - 0.205, self.width - 0.2, y + 0.205)
-            rect(cell, implant, 0.0, y - 0.33, self.width, y + 0.33)
-            rect(cell, "li", 0.2, y - 0.085, self.width - 0.2, y + 0.085)
-            for x in column(0.3, self.width - 0.3, 0.17, CONTACT):
-                square(cell, "licon", x, y, 0.17)
-            for x in column(0.3, self.width - 0.3, 0.17, 0.38):
-                square(cell, "mcon", x, y, 0.17)
-            rect(cell, "met1", 0.0, y - 0.24, self.width, y + 0.24)
+            if self.rails[side]:
+                tap_rail(cell, y, self.width, implant)
         if any(self.rows["p"][1::2]):
             rect(cell, "nwell", 0.0, self.edges["p"] - 0.38, self.width, self.top + 0.4)
 
@@ -494,20 +499,178 @@ def phases(library):
     return cell, Logic(cell, p, n, tracks).draw((("phi2", 2), ("rst", 25), ("phi1", 30)))
 
 
-# Core: the logic leaves in one row on shared rails, a channel of met3 lines above it, and the mirror
-# on top with the capacitor over its matched units
+# Trim bank: the bit of each unit square, top row first. Every bit is point symmetric about bit 0 at the
+# centre, so that its centroid is the array's. Bit 5 fills a checkerboard over the whole array and the
+# other bits fill the rest from the centre out, bit 1 nearest.
+TRIM_MAP = (
+    "545454535152535354545",
+    "454545352505253545454",
+    "545453535251535454545",
+)
+TRIM_BITS = 6
+UNIT = 2.4
+
+# Unit tile, the same for every unit: a met3 island 0.14 round its capm, with a tab on its left for the
+# switch's via2, which keeps 0.14 off capm. Islands keep 1.2 apart (capm.2b), and so each capm keeps 1.34
+# from the next island (Magic's capm.11).
+PLATE_MARGIN = 0.14
+PLATE_TAB = 0.42
+PLATE_SPACE = 1.2
+
+# Tile heights from the vss rail at the tile's foot: the switch between the rail and the island, its drain
+# under the tab, and the six gate lines on met2 under the island, GATE_PITCH apart so that a via1 pad on one
+# clears the next
+PLATE_FOOT = 0.5
+SWITCH_DIFF = (0.48, 0.9)
+SWITCH_GATE = 1.2
+GATE_LINE = 1.2
+GATE_PITCH = 0.35
+
+# Gate line joints left of the array, one met1 column a bit; the vss column right of the array
+JOINT_PITCH = 0.5
+ARRAY_LEFT = 3.3
+GROUND_SPACE = 0.6
+
+
+def switch(cell, x, foot, line):
+    """A unit's switch at its tile's foot: drain stacked up to the island's tab at x, gate to its line."""
+    low, high = (foot + y for y in SWITCH_DIFF)
+    middle = (low + high) / 2
+    gate, source, pad = x + 0.22, x + 0.44, foot + SWITCH_GATE
+
+    # Draw the device
+    rect(cell, "diff", x - 0.145, low, source + 0.145, high)
+    rect(cell, "nsdm", x - 0.27, low - 0.125, source + 0.27, high + 0.125)
+    rect(cell, "poly", gate - 0.075, low - 0.13, gate + 0.075, pad)
+    for node in (x, source):
+        square(cell, "licon", node, middle, 0.17)
+
+    # Join the source to the rail and stack the drain up to the tab
+    rect(cell, "li", source - 0.085, foot, source + 0.085, middle + 0.165)
+    rect(cell, "li", x - 0.085, middle - 0.165, x + 0.085, middle + 0.165)
+    square(cell, "mcon", x, middle, 0.17)
+    via1(cell, x, middle)
+    via2(cell, x, middle)
+
+    # Contact the gate and strap it across all six lines, so that every unit carries the same met1
+    rect(cell, "poly", gate - 0.135, pad - 0.165, gate + 0.135, pad + 0.165)
+    square(cell, "licon", gate, pad, 0.17)
+    rect(cell, "npc", gate - 0.185, pad - 0.215, gate + 0.185, pad + 0.215)
+    rect(cell, "li", gate - 0.085, pad - 0.165, gate + 0.085, pad + 0.165)
+    square(cell, "mcon", gate, pad, 0.17)
+    top = foot + GATE_LINE + (TRIM_BITS - 1) * GATE_PITCH
+    rect(cell, "met1", gate - 0.16, pad - 0.145, gate + 0.16, top + 0.145)
+    via1(cell, gate, line)
+
+
+def trim(library):
+    """Trim bank on vc: the unit array with a switch under each unit, and a ring of dummies on vss."""
+    cell = library.new_cell("gt_trim")
+    rows = TRIM_MAP[::-1]
+    for bit in range(TRIM_BITS):
+        count = sum(row.count(str(bit)) for row in rows)
+        if count != 2 ** bit:
+            raise ValueError(f"gt_trim: bit {bit} has {count} units")
+    if any(row != rows[-1 - index][::-1] for index, row in enumerate(rows)):
+        raise ValueError("gt_trim: the map is not symmetric about its centre")
+
+    # Place the tiles: the dummy row at the bottom has no rail, and ties up to the first
+    columns, count = len(rows[0]) + 2, len(rows) + 2
+    pitch_x = PLATE_TAB + UNIT + PLATE_MARGIN + PLATE_SPACE
+    pitch_y = UNIT + 2 * PLATE_MARGIN + PLATE_SPACE
+    lefts = [ARRAY_LEFT + index * pitch_x for index in range(columns)]
+    feet = [row * pitch_y for row in range(count)]
+    drain = PLATE_TAB - 0.25
+    lines = {row: [feet[row] + GATE_LINE + bit * GATE_PITCH for bit in range(TRIM_BITS)] for row in range(1, count - 1)}
+    right = lefts[-1] + pitch_x - PLATE_SPACE
+    ground = right + GROUND_SPACE
+    width = ground + 0.5
+
+    # Draw the units
+    for row, foot in enumerate(feet):
+        for slot, left in enumerate(lefts):
+            bottom = foot + PLATE_FOOT + PLATE_MARGIN
+            capm = (left + PLATE_TAB, bottom, left + PLATE_TAB + UNIT, bottom + UNIT)
+            rect(cell, "met3", left, bottom - PLATE_MARGIN, capm[2] + PLATE_MARGIN, capm[3] + PLATE_MARGIN)
+            rect(cell, "capm", *capm)
+            x, y = left + drain, foot + sum(SWITCH_DIFF) / 2
+            if 0 < row < count - 1 and 0 < slot < columns - 1:
+                bit = int(rows[row - 1][slot - 1])
+                switch(cell, x, foot, lines[row][bit])
+                continue
+
+            # Tie a dummy's top plate to its island, and the island to vss
+            middle = bottom + UNIT / 2
+            square(cell, "via3", x, middle, 0.2)
+            square(cell, "via3", capm[0] + 0.25, middle, 0.2)
+            rect(cell, "met4", x - 0.165, middle - 0.165, capm[0] + 0.415, middle + 0.165)
+            via2(cell, x, y)
+            if row:
+                via1(cell, x, y)
+                rect(cell, "met1", x - 0.16, foot, x + 0.16, y)
+            else:
+                rect(cell, "met2", x - 0.07, y, x + 0.07, feet[1])
+                via1(cell, x, feet[1])
+
+    # Draw the vss rails and join them on the right
+    for foot in feet[1:]:
+        tap_rail(cell, foot, width, "psdm", ARRAY_LEFT - 0.05)
+        via1(cell, ground, foot)
+    rect(cell, "met2", ground - 0.07, feet[1], ground + 0.07, feet[-1])
+    label(cell, "met1", "vss", ground, feet[1])
+
+    # Run the gate lines along each active row, join each bit's three on a met1 column at the left, and bring
+    # the lowest row's out to the edge
+    ports = {}
+    for bit in range(TRIM_BITS):
+        joint = 0.4 + bit * JOINT_PITCH
+        first, last = lines[1][bit], lines[count - 2][bit]
+        rect(cell, "met1", joint - 0.07, first, joint + 0.07, last)
+        for row, ys in lines.items():
+            start = 0.0 if row == 1 else joint - 0.16
+            rect(cell, "met2", start, ys[bit] - 0.07, right + 0.1, ys[bit] + 0.07)
+            via1(cell, joint, ys[bit])
+        ports[f"trim{bit}"] = (0.0, first)
+        label(cell, "met2", f"trim{bit}", 0.05, first)
+
+    # Join the top plates along each active row through via3 columns, and the rows by a spine to the lower
+    # edge. The spine runs in the gap left of the centre column: over a column it added 0.24 fF from vc to
+    # each plate under it, which made bit 0 the largest step.
+    for row in range(1, count - 1):
+        y = feet[row] + PLATE_FOOT + PLATE_MARGIN + UNIT / 2
+        rect(cell, "met4", lefts[1], y - 0.2, lefts[-2] + pitch_x - PLATE_SPACE, y + 0.2)
+        for left in lefts[1:-1]:
+            for x in column(left + PLATE_TAB + 0.14, left + PLATE_TAB + UNIT - 0.14, 0.2, 0.4):
+                square(cell, "via3", x, y, 0.2)
+    spine = lefts[columns // 2] - PLATE_SPACE / 2
+    top = feet[count - 2] + PLATE_FOOT + PLATE_MARGIN + UNIT / 2
+    rect(cell, "met4", spine - 0.15, PLATE_FOOT, spine + 0.15, top)
+    label(cell, "met4", "vc", spine, PLATE_FOOT + 0.3)
+
+    ports.update(vc=(spine, PLATE_FOOT), vss=(ground, feet[1]))
+    return cell, SimpleNamespace(width=width, top=feet[-1] + PLATE_FOOT + UNIT + 2 * PLATE_MARGIN, ports=ports)
+
+
+# Core: the logic leaves in one row on shared rails, a channel of met3 lines above it, the mirror with
+# the capacitor over its matched units, and the trim bank on top
 ROW = ("gt_comparator", "gt_ramp", "gt_oneshot", "gt_phases")
 LINE_PITCH = 0.7
 LINES = {net: 7.05 + 1.15 + index * LINE_PITCH for index, net in enumerate(("rst", "trip", "vc", "x", "ios"))}
 MIRROR_Y = max(LINES.values()) + LINE_PITCH
-MIM_SIZE = (40.0, 12.0)
+# The trim bank's lowest islands keep 1.34 from the capacitor's capm (Magic's capm.11), and its met2 keeps
+# clear of the pads on the mirror's vdd rail
+MIM_SPACE = 1.34
+RAIL_SPACE = 0.28
+# The main MIM keeps an odd number of met4 strips, so that the trim bank's vc spine lands on the centre one
+MIM_SIZE = (17.2, 11.15)
 CORE_NETS = {"gt_mirror": {"ichg": "vc", "icmp": "x"}}
 TOP_PORTS = ("iin", "clk", "phi1", "phi2")
 
 
 def floorplan(built):
     """Origins of the leaves: the row from the left, the mirror above it from the same edge, so that its
-    comparator copy stands over the comparator's input, and the capacitor centred on the mirror's ichg node."""
+    comparator copy stands over the comparator's input, the capacitor centred on the mirror's ichg node,
+    and the trim bank above the mirror with its vc spine over the capacitor's centre strip."""
     origins = {}
     x = 0.0
     for name in ROW:
@@ -517,20 +680,27 @@ def floorplan(built):
     origins["gt_mirror"] = (0.0, MIRROR_Y)
     centre = mirror.ports["ichg"][0]
     mim = (centre - MIM_SIZE[0] / 2 - 0.14, MIRROR_Y + mirror.edges["p"])
+    trim = built["gt_trim"][1]
+    spine, edge = trim.ports["vc"]
+    bottom = max(mim[1] + 0.14 + MIM_SIZE[1] + MIM_SPACE, MIRROR_Y + mirror.top + RAIL_SPACE)
+    origins["gt_trim"] = (snap(centre - spine), snap(bottom - edge))
     return origins, mim
 
 
-def core(library, built, origins):
+def core(library, built, origins, mim):
     """gt_osc: the leaves and the wires between them."""
     cell = library.new_cell("gt_osc")
     for name, (x0, y0) in origins.items():
         cell.add(gdstk.Reference(built[name][0], (x0, y0)))
     row_width = sum(built[name][1].width for name in ROW)
     x_mirror = origins["gt_mirror"][0]
+    trim = built["gt_trim"][1]
+    x_trim, y_trim = origins["gt_trim"]
+    drop = x_trim + trim.ports["vss"][0]
 
     # Rails across the row and across the ramp's gap in the well taps, the mirror's vdd joined at both ends
     top = built["gt_comparator"][1].top
-    rect(cell, "met1", 0.0, -0.24, row_width, 0.24)
+    rect(cell, "met1", 0.0, -0.24, max(row_width, drop + 0.3), 0.24)
     rect(cell, "met1", 0.0, top - 0.24, row_width, top + 0.24)
     mirror_top = MIRROR_Y + built["gt_mirror"][1].top
     for x in (x_mirror + built["gt_mirror"][1].x[8], min(row_width, x_mirror + built["gt_mirror"][1].width) - 0.3):
@@ -542,7 +712,8 @@ def core(library, built, origins):
 
     # Each port straight up or down on met2 to its line
     spans = {}
-    for name, (x0, y0) in origins.items():
+    for name in ROW + ("gt_mirror",):
+        x0, y0 = origins[name]
         for port, (x, y) in built[name][1].ports.items():
             net = CORE_NETS.get(name, {}).get(port, port)
             x, y = x + x0, y + y0
@@ -558,10 +729,28 @@ def core(library, built, origins):
             spans[net] = (min(low, x), max(high, x))
     for net, (low, high) in spans.items():
         rect(cell, "met3", low - 0.25, LINES[net] - 0.165, high + 0.25, LINES[net] + 0.165)
+
+    # Join the trim bank's vc spine to the top of the capacitor's centre strip
+    spine, edge = trim.ports["vc"]
+    rect(cell, "met4", x_trim + spine - 0.15, mim[1] + 0.14 + MIM_SIZE[1] - 0.6, x_trim + spine + 0.15,
+         y_trim + edge + 0.3)
+
+    # Drop the trim bank's vss to the row's rail, right of the row
+    rail = y_trim + trim.ports["vss"][1]
+    rect(cell, "met2", drop - 0.07, 0.0, drop + 0.07, rail)
+    for y in (0.0, rail):
+        via1(cell, drop, y)
+
+    # Carry the trim gate lines on to the left edge
+    for bit in range(TRIM_BITS):
+        x, y = trim.ports[f"trim{bit}"]
+        y += y_trim
+        rect(cell, "met2", 0.0, y - 0.07, x_trim + x + 0.1, y + 0.07)
+        label(cell, "met2", f"trim_in{bit}", 0.1, y)
     return cell
 
 
-LEAVES = (mirror, comparator, ramp, oneshot, phases)
+LEAVES = (mirror, comparator, ramp, oneshot, phases, trim)
 
 
 def main(folder):
@@ -583,7 +772,7 @@ def main(folder):
     library = gdstk.Library("gt_osc", unit=1e-6, precision=1e-9)
     for cell, _ in built.values():
         library.add(cell)
-    top = core(library, built, origins)
+    top = core(library, built, origins, (x, y))
     path = os.path.join(folder, "gt_osc.gds")
     library.write_gds(path)
     (x0, y0), (x1, y1) = top.bounding_box()

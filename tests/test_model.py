@@ -54,6 +54,32 @@ def test_period_at_160_na_by_hand(known):
     assert model.period(known, 160e-9) == pytest.approx(4.69725e-6, rel=1e-9)
 
 
+def test_trim_code_moves_c_by_whole_units(known):
+    # C_unit 9 fF: code 0 takes 32 units off the 1 pF of the reset code, code 63 adds 31
+    print(f"C(0) = {model.capacitance(known, 16e-9, 0) * 1e15:.3f} fF, C(63) = {model.capacitance(known, 16e-9, 63) * 1e15:.3f} fF")
+    assert model.capacitance(known, 16e-9, 0) == pytest.approx(712e-15, rel=1e-9)
+    assert model.capacitance(known, 16e-9, 63) == pytest.approx(1279e-15, rel=1e-9)
+    assert model.capacitance(known, 16e-9) == model.capacitance(known, 16e-9, model.RESET_CODE)
+
+
+def test_period_at_code_0_by_hand(known):
+    # C 712 fF: ramp 0.712 x 28.7475 us, t_cmp 0.712 x 3.75 us, t_os 2.05 us as at code 32
+    expected = 0.712 * (28.7475e-6 + 3.75e-6) + 2.05e-6
+    assert model.period(known, 16e-9, 0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_frequency_falls_as_the_code_rises(known):
+    found = model.build([known])
+    frequencies = [model.frequency(found, 16e-9, code=code) for code in model.CODES]
+    assert all(lower > higher for lower, higher in zip(frequencies, frequencies[1:]))
+
+
+@pytest.mark.parametrize("code", [-1, 64, 31.5])
+def test_code_outside_the_bank_fails(known, code):
+    with pytest.raises(ValueError, match="trim code"):
+        model.capacitance(known, 16e-9, code)
+
+
 def test_parameters_follow_ln_current_between_the_runs(known):
     middle = math.sqrt(16e-9 * 160e-9)
     assert model.trip_voltage(known, middle) == pytest.approx(0.500, rel=1e-9)
@@ -134,7 +160,7 @@ def test_missing_parameter_file_fails(tmp_path):
         (lambda text: text + "c16_ff = 1000\n", "gives parameter c16_ff a second time"),
         (lambda text: text + "gain = 3\n", "unknown parameter 'gain'"),
         (lambda text: "", "missing parameter vdd_v"),
-        (lambda text: text + "\nvdd_v = 1.98\n", "block of line 21: missing parameter temp_c, "),
+        (lambda text: text + "\nvdd_v = 1.98\n", "block of line 22: missing parameter temp_c, "),
         (lambda text: text.replace("c16_ff = 1000", "c16_ff = -1000"), "c16_ff = -1000.0 must be positive"),
         (lambda text: text.replace("leak_pa = 0", "leak_pa = 20000"), "leakage exceeds ichg"),
         (lambda text: text.replace("vtrip16_mv = 450", "vtrip16_mv = -50"), "trip lies below the reset level"),

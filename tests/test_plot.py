@@ -1,11 +1,14 @@
 # Plot tests
 
+from pathlib import Path
+
 import matplotlib  # noqa: F401  the plot extra must be installed
 import pytest
 
 from cases import signals
 from gtosc import MeasureError, plot
 
+CASES = Path(__file__).resolve().parent / "cases"
 T16 = 1 / 30e3
 T160 = 4e-6
 
@@ -41,3 +44,24 @@ def test_curve_plot_reads_each_corner(tmp_path):
     assert found["tt"][0] == pytest.approx(30.0, rel=1e-6)
     assert found["fast_hot"][-1] == pytest.approx(380.0, rel=1e-6)
     assert (tmp_path / "curve.png").stat().st_size > 1000
+
+
+def test_trim_plot_reads_model_and_points(tmp_path):
+    corner = tmp_path / "tt"
+    corner.mkdir()
+    parameters = corner / "model_parameters.txt"
+    parameters.write_text((CASES / "model_parameters.txt").read_text().split("\n\n")[0] + "\n")
+    log = corner / "command.log"
+    log.write_text("running code 0\nf_code0_khz = 40.5\nf_code63_khz = 24.25\nerror_pct = 0.1\n")
+    found = plot.trim([parameters], [log], tmp_path / "trim.png")
+    assert found == {"tt": {0: 40.5, 63: 24.25}}
+    assert (tmp_path / "trim.png").stat().st_size > 1000
+
+
+def test_trim_plot_needs_points(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("error_pct = 0.1\n")
+    with pytest.raises(MeasureError, match="no f_codeN_khz"):
+        plot.trim_points(log)
+    with pytest.raises(MeasureError, match="not found"):
+        plot.trim_points(tmp_path / "missing.log")

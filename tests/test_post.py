@@ -442,3 +442,53 @@ def test_rejects_unknown_bench(tmp_path):
     result = run("nobench", tmp_path)
     assert result.returncode == 2
     assert "usage" in result.stderr
+
+
+# trimdnl bench
+
+
+def write_trimdnl(folder, units, order=range(64)):
+    # C on vc as 700 fF and the units on at each code, in the deck's 'code capacitance' lines
+    lines = [f"{code} {1e-15 * (700 + 10 * units(code)):.6E}" for code in order]
+    (folder / "trimdnl.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_trimdnl_even_bank_has_unit_steps(tmp_path, call):
+    write_trimdnl(tmp_path, lambda code: code)
+    found = figures(call("trimdnl", tmp_path))
+    print(found)
+    assert found["cunit_ff"] == pytest.approx(10.0, rel=1e-6)
+    assert found["step_min"] == pytest.approx(1.0, rel=1e-6)
+    assert found["step_max"] == pytest.approx(1.0, rel=1e-6)
+    assert found["dnl_max"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_trimdnl_swapped_bits_show_in_the_steps(tmp_path, call):
+    # Bits 0 and 1 swapped: code 1 turns on two units and code 2 one
+    def units(code):
+        low, high = code & 1, (code >> 1) & 1
+        return code - low - 2 * high + 2 * low + high
+
+    write_trimdnl(tmp_path, units, order=reversed(range(64)))
+    found = figures(call("trimdnl", tmp_path))
+    print(found)
+    assert found["step_max"] == pytest.approx(2.0, rel=1e-6)
+    assert found["step_min"] == pytest.approx(-1.0, rel=1e-6)
+    assert found["dnl_max"] == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "text, reason",
+    [
+        (None, "not found"),
+        ("0 1e-12\n1 abc\n", "line 2"),
+        ("0 1e-12 5\n", "line 1"),
+        ("\n".join(f"{code} 1e-12" for code in range(63)), "must be 0 to 63"),
+        ("\n".join(f"{min(code, 62)} {1e-12 + code * 1e-14}" for code in range(64)), "must be 0 to 63"),
+        ("\n".join(f"{code} {2e-12 - code * 1e-14}" for code in range(64)), "does not exceed"),
+    ],
+)
+def test_trimdnl_rejects_missing_or_garbled_table(tmp_path, call, text, reason):
+    if text is not None:
+        (tmp_path / "trimdnl.txt").write_text(text)
+    fails(call("trimdnl", tmp_path), reason)

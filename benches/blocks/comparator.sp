@@ -13,6 +13,8 @@ xsink iin ref 0 gt_sink
 * ramp, icmp and reset from the kit blocks on their own supply
 xmirror sup iin vc x ios gt_mirror
 xramp vc rst 0 gt_ramp
+xtrim vc 0 trim0 trim1 trim2 trim3 trim4 trim5 gt_trim
+xcode sup 0 trim0 trim1 trim2 trim3 trim4 trim5 gt_code code=32
 xoneshot sup 0 trip ios rst clk gt_oneshot
 cclk clk 0 20f
 
