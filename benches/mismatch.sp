@@ -33,7 +33,9 @@ set wr_vecnames
 option numdgt=9
 * Cap the step at 2 ns. A 10 ns step can take trip, rst and the toggle's feedback in one
 * step, and the toggle then resolves to the wrong state.
-tran 10n 180u 0 2n
+* From the .ic start the first period is already settled, so 120 us holds the two measured periods
+* after the first clk edge up to a period of 40 us (32 us at tt at the reset code).
+tran 10n 120u 0 2n
 let clk = v(clk)
 wrdata mismatch.txt clk
 .endc

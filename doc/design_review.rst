@@ -276,14 +276,20 @@ wiring (``layout/gt_osc.py``), and each is covered by the run named beside it. F
        one-shot would fail the locked f16 row, and tt sat 24 % below the
        32.768 kHz that the wake-up timer counts.
      - Locked row at risk; the IP is not the clock that the chip counts.
-     - The redraw gives back most of the one-shot's t_os and the wiring on
-       vc: f16 on the extracted core is now 28.98 kHz at tt, 23.98 kHz at
-       slow_cold (19.9 % above the limit) and 36.76 kHz at fast_hot (freq
-       bench). Centring the untrimmed oscillator and trimming every corner
-       to 32.768 kHz belong to the trim bank, the next part of the plan, and
-       are not built in this release.
-     - Row f16 (locked) at every corner on the extracted core. The trim's
-       rows come with the trim bank.
+     - The redraw gave back most of the one-shot's t_os and the wiring on
+       vc. The trim bank then centres the untrimmed oscillator and trims
+       every corner: the main MIM is 17.2 by 11.15 um and gt_trim adds 63
+       units of 2.4 um, so at code 32 and 16 nA the drawn core runs below
+       32.768 kHz by the amount that leaves the trim's upper half for
+       fast_hot (the README gives the figures of the freq bench). The trim
+       bench finds codes 28, 14 and 57 on the drawn core at tt, slow_cold
+       and fast_hot, within 0.46, 0.19 and 0.33 % of 32.768 kHz with 28, 14
+       and 6 codes to spare, and codes 31, 16 and 60 with the leaves
+       extracted, within 0.27, 0.04 and 0.10 % (``signoff sim`` of the trim
+       bench at each corner).
+     - Row f16 (locked) at every corner on the extracted leaves and core;
+       rows trim_error and trim_spare at every corner in both
+       configurations.
    * - C2
      - The charge a period at 16 nA beyond the two mirror branches was
        287 fC on the schematic and about 800 fC on the extracted core
@@ -318,3 +324,126 @@ wiring (``layout/gt_osc.py``), and each is covered by the run named beside it. F
        under the mirror. The core is 101.4 um by 27.9 um, 2828 um2.
      - Project row area in ``signoff/gt_osc_core.toml`` (gt_osc.area_um2
        from the LVS check of the core), met.
+
+Review of the trim, range and control plan
+------------------------------------------
+
+The plan for the trim bank, the register that applies a code and the fast range was reviewed before
+any of it was designed, by hand from the kit's model, Liberty and extraction rules, against the
+released core's measured figures. Each case below is marked with the part of the plan that covers
+it. Only the trim bank is built in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - In the fast range C on vc cannot fall below what is not the MIM (the
+       comparator's gate, the charging drain, the reset switch and the
+       wiring, about 128 fF at tt on the first release), so with one
+       charging copy the factor between the ranges is at most 5.6 at 16 nA
+       and 5.1 at 160 nA at fast_hot.
+     - The fast range fails its factor whatever its MIM.
+     - A second charging copy of k = 1 is switched onto vc in the fast
+       range, and C there is about 245 fF at tt, of which at most 170 fF is
+       what stays with the plates released.
+     - The fast range, not built: fast_factor at every corner, and the model
+       bench reading C on vc with the plates released.
+   * - T2
+     - The one-shot's fixed part and the comparator's own delay do not
+       shrink with C, so at 160 nA they are 14 to 19 % of the fast period
+       and the fast ratio falls to 6.5 to 6.9 at fast_hot.
+     - The fast range fails its ratio.
+     - Delays that do not scale with I are held to 40 ns at 160 nA in the
+       fast range at every corner, and the model fits Q_os and t_fixed in
+       both ranges.
+     - The fast range, not built: fast_ratio at every corner, and the
+       oneshot block bench printing t_fixed in both ranges.
+   * - T3
+     - A trim of the charging current by binary current legs at the
+       charging copy's length puts a sigma of 0.51 LSB on the step from 31
+       to 32, and the two smallest legs are narrower than the kit's
+       narrowest PMOS bin.
+     - trim_linear fails on every run.
+     - The trim is a binary bank of MIM unit squares on vc, each switched at
+       its bottom plate, which costs no current and no decoder. Built here
+       (gt_trim) with a switch under every unit, so that each off unit
+       carries the same plate parasitic. The kit's model gives the 2.4 um
+       unit a sigma of 0.18 %, smaller than the 2.8 % over the square root
+       of the area that the plan assumed, and the steps are set by the
+       parasitics rather than by matching.
+     - The trim bank: trim_linear (trimdnl bench, 30 seeds at tt, leaves
+       extracted), every step between 0.92 and 1.06 C_unit with 2.2 um
+       units; the figure of the release is in the README. The planted fault
+       with bits 0 and 1 swapped fails it.
+   * - T4
+     - A code applied at clk's rising edge releases a bottom plate 1 to 2 ns
+       after rst starts to rise, with 0.2 to 0.45 V still on the unit. Once
+       vc empties, the plate sits below vss, forward-biases its switch and
+       returns about 230 fC over many periods.
+     - change_settle fails at fast_hot, and a plate is released charged.
+     - The register applies every code at clk's falling edge, after vc has
+       been held at vss for the whole reset. In this release trim_in drives
+       the switches directly and must be held static while the oscillator
+       runs.
+     - The register, not built: change_settle at every corner and the
+       planted rising-edge fault.
+   * - T5
+     - Seven kit flops clocked every period take about 158 fC of internal
+       energy and 22 fC on their clock pins, which puts the fast range at
+       16 nA near 323 nA against 300 nA and leaves the slow range no margin.
+     - fast_idd16 fails, idd16 loses its margin.
+     - The register's flops are clocked through one kit clock gate, enabled
+       only when an input differs from the register, and the supply budget
+       counts the gate's 22 fC a period.
+     - The register, not built: idd16 (locked) and fast_idd16.
+
+Review of the trim bank
+-----------------------
+
+The bank was drawn, extracted and run at each corner before the release. The cases below were found
+on the way, each with its failure note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With one switch a bit and plate buses across the array, the plate
+       nets carried 21 to 31 % of their units' capacitance and coupled to
+       each other, so steps of C ranged from -0.64 to +0.67 of the mean
+       step (estimate from the extracted capacitors).
+     - trim_linear fails.
+     - A switch under every unit, so no plate net leaves its unit; the
+       static gate lines cross the array instead (failure note "Trim: plate
+       buses made the steps uneven").
+     - trim_linear on the extracted bank.
+   * - B2
+     - C on vc read at 10 Hz counted part of every off bit as on, through
+       its switch's subthreshold conductance, and under mismatch the steps
+       read -1.4 to 4.2 C_unit.
+     - A false reading of the bank and of the model's C.
+     - trimdnl and the model's capacitance deck read C at 10 kHz, near
+       1/(pi T) for the ramp (failure note "Trim: C on vc read at 10 Hz
+       counts off bits as on").
+     - trim_linear; rows model16, model160 and model_trim.
+   * - B3
+     - With 2.2 um units fast_hot needed code 64.6, beyond the bank, while
+       code 32 had to stay within 5 % of 32.768 kHz at tt.
+     - trim_error and trim_spare fail at fast_hot.
+     - 2.4 um units and a smaller main MIM. The step at slow_cold is then
+       1.6 % of f, so the trim resolves slow_cold parts to 0.8 % in the
+       worst case, beyond the 0.5 % of trim_error; the three corners meet
+       the row by where their targets fall (failure note "Trim: the range
+       ran out at fast_hot").
+     - trim_error and trim_spare at every corner, leaves and core.

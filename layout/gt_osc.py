@@ -499,14 +499,15 @@ def phases(library):
     return cell, Logic(cell, p, n, tracks).draw((("phi2", 2), ("rst", 25), ("phi1", 30)))
 
 
-# Trim bank: the bit of each unit square, top row first. Every bit is point symmetric about bit 0 at the
-# centre, so that its centroid is the array's. Bit 5 fills a checkerboard over the whole array and the
-# other bits fill the rest from the centre out, bit 1 nearest.
-TRIM_MAP = (
-    "545454535152535354545",
-    "454545352505253545454",
-    "545453535251535454545",
+# Trim bank: the sites of 2 x 2 units, top row first. A digit is a group of four of that bit on one plate,
+# s the split site of SPLIT. The groups of bits 3 to 5 are point symmetric about the array's centre, and
+# bit 2 and the split site share its two central sites.
+TRIM_SITES = (
+    "5453s545",
+    "54523545",
 )
+# The split site, top row first: bit 0 alone, a dummy, and bit 1's pair on one plate
+SPLIT = ("0-", "11")
 TRIM_BITS = 6
 UNIT = 2.4
 
@@ -517,9 +518,13 @@ PLATE_MARGIN = 0.14
 PLATE_TAB = 0.42
 PLATE_SPACE = 1.2
 
-# Tile heights from the vss rail at the tile's foot: the switch between the rail and the island, its drain
+# The islands of one group are joined by met3 bridges along their lower and left edges, rather than by one
+# plate over the gaps: a plate under the vc strips added 0.5 fF from vc to each group of four.
+BRIDGE = 0.5
+
+# Tile heights from the vss rail at the tile's foot: a switch between the rail and the island, its drain
 # under the tab, and the six gate lines on met2 under the island, GATE_PITCH apart so that a via1 pad on one
-# clears the next
+# clears the next. Every active tile carries the rail and all six lines, with or without a switch.
 PLATE_FOOT = 0.5
 SWITCH_DIFF = (0.48, 0.9)
 SWITCH_GATE = 1.2
@@ -531,9 +536,12 @@ JOINT_PITCH = 0.5
 ARRAY_LEFT = 3.3
 GROUND_SPACE = 0.6
 
+# The dummies' top plate tie sits this far below the capm's top edge, clear of the vc strip along the row
+DUMMY_TIE = 0.5
+
 
 def switch(cell, x, foot, line):
-    """A unit's switch at its tile's foot: drain stacked up to the island's tab at x, gate to its line."""
+    """A group's switch at its tile's foot: drain stacked up to the plate's tab at x, gate to its line."""
     low, high = (foot + y for y in SWITCH_DIFF)
     middle = (low + high) / 2
     gate, source, pad = x + 0.22, x + 0.44, foot + SWITCH_GATE
@@ -552,7 +560,7 @@ def switch(cell, x, foot, line):
     via1(cell, x, middle)
     via2(cell, x, middle)
 
-    # Contact the gate and strap it across all six lines, so that every unit carries the same met1
+    # Contact the gate and strap it across all six lines, so that every switch carries the same met1
     rect(cell, "poly", gate - 0.135, pad - 0.165, gate + 0.135, pad + 0.165)
     square(cell, "licon", gate, pad, 0.17)
     rect(cell, "npc", gate - 0.185, pad - 0.215, gate + 0.185, pad + 0.215)
@@ -563,19 +571,46 @@ def switch(cell, x, foot, line):
     via1(cell, gate, line)
 
 
-def trim(library):
-    """Trim bank on vc: the unit array with a switch under each unit, and a ring of dummies on vss."""
-    cell = library.new_cell("gt_trim")
-    rows = TRIM_MAP[::-1]
+def trim_groups():
+    """The plates of the bank as {name: (bit, tiles)}, tiles as (row, column) of the active array from its
+    lower left, and the dummy tiles inside it."""
+    sites = TRIM_SITES[::-1]
+    rows, columns = len(sites), len(sites[0])
+    for row, line in enumerate(sites):
+        for column, site in enumerate(line):
+            image = sites[rows - 1 - row][columns - 1 - column]
+            if site != image and {site, image} != {"2", "s"}:
+                raise ValueError(f"gt_trim: site {row}, {column} is not point symmetric")
+
+    # Name the groups of each bit from the lower left, row by row
+    groups, dummies, count = {}, [], [0] * TRIM_BITS
+    for row, line in enumerate(sites):
+        for column, site in enumerate(line):
+            tiles = {(2 * row + dy, 2 * column + dx): site for dy in (0, 1) for dx in (0, 1)}
+            if site == "s":
+                tiles = {(2 * row + 1 - dy, 2 * column + dx): SPLIT[dy][dx] for dy in (0, 1) for dx in (0, 1)}
+            for mark in sorted(set(tiles.values()) - {"-"}):
+                bit = int(mark)
+                members = sorted(tile for tile, other in tiles.items() if other == mark)
+                groups[f"plate{bit}_{count[bit]}"] = (bit, members)
+                count[bit] += 1
+            dummies += [tile for tile, mark in tiles.items() if mark == "-"]
+
+    # Check the weight of every bit
     for bit in range(TRIM_BITS):
-        count = sum(row.count(str(bit)) for row in rows)
-        if count != 2 ** bit:
-            raise ValueError(f"gt_trim: bit {bit} has {count} units")
-    if any(row != rows[-1 - index][::-1] for index, row in enumerate(rows)):
-        raise ValueError("gt_trim: the map is not symmetric about its centre")
+        units = sum(len(tiles) for owner, tiles in groups.values() if owner == bit)
+        if units != 2 ** bit:
+            raise ValueError(f"gt_trim: bit {bit} has {units} units")
+    return groups, dummies, (2 * rows, 2 * columns)
+
+
+def trim(library):
+    """Trim bank on vc: groups of units on shared plates with one switch each, and a ring of dummies on vss."""
+    cell = library.new_cell("gt_trim")
+    groups, inner, (active_rows, active_columns) = trim_groups()
 
     # Place the tiles: the dummy row at the bottom has no rail, and ties up to the first
-    columns, count = len(rows[0]) + 2, len(rows) + 2
+    columns, count = active_columns + 2, active_rows + 2
     pitch_x = PLATE_TAB + UNIT + PLATE_MARGIN + PLATE_SPACE
     pitch_y = UNIT + 2 * PLATE_MARGIN + PLATE_SPACE
     lefts = [ARRAY_LEFT + index * pitch_x for index in range(columns)]
@@ -586,31 +621,47 @@ def trim(library):
     ground = right + GROUND_SPACE
     width = ground + 0.5
 
-    # Draw the units
-    for row, foot in enumerate(feet):
-        for slot, left in enumerate(lefts):
-            bottom = foot + PLATE_FOOT + PLATE_MARGIN
-            capm = (left + PLATE_TAB, bottom, left + PLATE_TAB + UNIT, bottom + UNIT)
-            rect(cell, "met3", left, bottom - PLATE_MARGIN, capm[2] + PLATE_MARGIN, capm[3] + PLATE_MARGIN)
-            rect(cell, "capm", *capm)
-            x, y = left + drain, foot + sum(SWITCH_DIFF) / 2
-            if 0 < row < count - 1 and 0 < slot < columns - 1:
-                bit = int(rows[row - 1][slot - 1])
-                switch(cell, x, foot, lines[row][bit])
-                continue
+    def island(row, slot):
+        bottom = feet[row] + PLATE_FOOT
+        return lefts[slot], bottom, lefts[slot] + pitch_x - PLATE_SPACE, bottom + UNIT + 2 * PLATE_MARGIN
 
-            # Tie a dummy's top plate to its island, and the island to vss
-            middle = bottom + UNIT / 2
-            square(cell, "via3", x, middle, 0.2)
-            square(cell, "via3", capm[0] + 0.25, middle, 0.2)
-            rect(cell, "met4", x - 0.165, middle - 0.165, capm[0] + 0.415, middle + 0.165)
-            via2(cell, x, y)
-            if row:
-                via1(cell, x, y)
-                rect(cell, "met1", x - 0.16, foot, x + 0.16, y)
-            else:
-                rect(cell, "met2", x - 0.07, y, x + 0.07, feet[1])
-                via1(cell, x, feet[1])
+    # Draw the capm of every tile
+    for row in range(count):
+        for slot in range(columns):
+            x0, y0, x1, y1 = island(row, slot)
+            rect(cell, "capm", x0 + PLATE_TAB, y0 + PLATE_MARGIN, x1 - PLATE_MARGIN, y1 - PLATE_MARGIN)
+
+    # Draw each group's islands and bridges, with its switch at the foot of the lower left tile
+    for bit, tiles in groups.values():
+        tiles = [(row + 1, slot + 1) for row, slot in tiles]
+        for row, slot in tiles:
+            x0, y0, x1, y1 = island(row, slot)
+            rect(cell, "met3", x0, y0, x1, y1)
+            if (row, slot + 1) in tiles:
+                rect(cell, "met3", x1, y0, lefts[slot + 1], y0 + BRIDGE)
+            if (row + 1, slot) in tiles:
+                rect(cell, "met3", x0, y1, x0 + BRIDGE, island(row + 1, slot)[1])
+        row, slot = min(tiles)
+        switch(cell, lefts[slot] + drain, feet[row], lines[row][bit])
+
+    # Tie each dummy's top plate to its island, and the island to vss
+    dummies = [(row, slot) for row in range(count) for slot in range(columns)
+               if row in (0, count - 1) or slot in (0, columns - 1)]
+    dummies += [(row + 1, slot + 1) for row, slot in inner]
+    for row, slot in dummies:
+        x0, y0, x1, y1 = island(row, slot)
+        rect(cell, "met3", x0, y0, x1, y1)
+        x, y, tie = x0 + drain, feet[row] + sum(SWITCH_DIFF) / 2, y1 - PLATE_MARGIN - DUMMY_TIE
+        square(cell, "via3", x, tie, 0.2)
+        square(cell, "via3", x0 + PLATE_TAB + 0.25, tie, 0.2)
+        rect(cell, "met4", x - 0.165, tie - 0.165, x0 + PLATE_TAB + 0.415, tie + 0.165)
+        via2(cell, x, y)
+        if row:
+            via1(cell, x, y)
+            rect(cell, "met1", x - 0.16, feet[row], x + 0.16, y)
+        else:
+            rect(cell, "met2", x - 0.07, y, x + 0.07, feet[1])
+            via1(cell, x, feet[1])
 
     # Draw the vss rails and join them on the right
     for foot in feet[1:]:
@@ -619,7 +670,7 @@ def trim(library):
     rect(cell, "met2", ground - 0.07, feet[1], ground + 0.07, feet[-1])
     label(cell, "met1", "vss", ground, feet[1])
 
-    # Run the gate lines along each active row, join each bit's three on a met1 column at the left, and bring
+    # Run the gate lines along each active row, join each bit's lines on a met1 column at the left, and bring
     # the lowest row's out to the edge
     ports = {}
     for bit in range(TRIM_BITS):
@@ -634,12 +685,15 @@ def trim(library):
         label(cell, "met2", f"trim{bit}", 0.05, first)
 
     # Join the top plates along each active row through via3 columns, and the rows by a spine to the lower
-    # edge. The spine runs in the gap left of the centre column: over a column it added 0.24 fF from vc to
-    # each plate under it, which made bit 0 the largest step.
+    # edge. The spine runs in the gap between the two central columns of sites, over no plate.
+    active = {(row + 1, slot + 1) for _, tiles in groups.values() for row, slot in tiles}
     for row in range(1, count - 1):
         y = feet[row] + PLATE_FOOT + PLATE_MARGIN + UNIT / 2
         rect(cell, "met4", lefts[1], y - 0.2, lefts[-2] + pitch_x - PLATE_SPACE, y + 0.2)
-        for left in lefts[1:-1]:
+        for slot in range(1, columns - 1):
+            if (row, slot) not in active:
+                continue
+            left = lefts[slot]
             for x in column(left + PLATE_TAB + 0.14, left + PLATE_TAB + UNIT - 0.14, 0.2, 0.4):
                 square(cell, "via3", x, y, 0.2)
     spine = lefts[columns // 2] - PLATE_SPACE / 2
@@ -662,7 +716,7 @@ MIRROR_Y = max(LINES.values()) + LINE_PITCH
 MIM_SPACE = 1.34
 RAIL_SPACE = 0.28
 # The main MIM keeps an odd number of met4 strips, so that the trim bank's vc spine lands on the centre one
-MIM_SIZE = (17.2, 11.15)
+MIM_SIZE = (18.05, 11.15)
 CORE_NETS = {"gt_mirror": {"ichg": "vc", "icmp": "x"}}
 TOP_PORTS = ("iin", "clk", "phi1", "phi2")
 

@@ -18,10 +18,20 @@ depends on the state of the nets beside it.
 
 ## Fix
 
-Every unit square has its own switch under its own island (`cells/gt_trim.spice`, 63 units and 63
-switches), so no plate net leaves its unit. The static gate lines trim0 to trim5 run across the array
-instead, and each gate strap crosses all six lines so that every unit carries the same metal.
-Extracted, each plate carries 1.80 to 1.92 fF (0.46 fF to vss, 0.35 fF to vc, 0.36 fF to its
-neighbours, 0.67 fF to the gate lines), and the same estimate gives steps within -0.060 to +0.061 of
-the mean. The trimdnl bench with the leaves extracted reads every step between 0.92 and 1.06 C_unit
-over 30 seeds at tt (2.2 um units).
+A first repair gave every unit square its own switch under its own island, so no plate net left its
+unit. Extracted, each plate then carried 1.80 to 1.92 fF, the estimate from the extracted capacitors
+gave steps within -0.060 to +0.061 of the mean, and the trimdnl bench with the leaves extracted read
+every step between 0.92 and 1.06 C_unit over 30 seeds at tt (2.2 um units). Its 63 switches, though,
+made every transient bench of the whole oscillator 1.9 times slower (85 s against 45 s for one 137 us
+run at tt, with the rest of the bank an ideal capacitor), which the 30 minutes of CI cannot carry.
+
+The bank now keeps its plates local in groups: bits 2 to 5 are groups of four units, 2 x 2 squares
+joined by short met3 bridges on one switch, bit 1 a joined pair and bit 0 a single unit, 17 switches
+in all. No plate net leaves its group, every group of four has the same plate, switch and gate-line
+crossings, and the groups stand in a common-centroid grid of 2 x 2 sites. Extracted, a group of four
+carries 7.47 to 7.71 fF (1.87 to 1.93 fF a unit), the pair 2.08 fF a unit and the single unit 2.23 fF,
+and the estimate gives steps within -0.128 of the mean, at 31 to 32, where the single unit and the
+pair, which carry a little more per unit, turn off. Run side by side, the 137 us deck took 50 s with
+the grouped bank on the schematic and 40 s with the bank replaced by one ideal capacitor. The bench
+code drivers, kit inverters at first, took another 7 s of those runs, so each bit now follows vdd or
+vss through a 2 kOhm resistor from a controlled source (43 s).
