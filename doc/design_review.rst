@@ -278,15 +278,16 @@ wiring (``layout/gt_osc.py``), and each is covered by the run named beside it. F
      - Locked row at risk; the IP is not the clock that the chip counts.
      - The redraw gave back most of the one-shot's t_os and the wiring on
        vc. The trim bank then centres the untrimmed oscillator and trims
-       every corner: the main MIM is 17.2 by 11.15 um and gt_trim adds 63
-       units of 2.4 um, so at code 32 and 16 nA the drawn core runs below
-       32.768 kHz by the amount that leaves the trim's upper half for
-       fast_hot (the README gives the figures of the freq bench). The trim
-       bench finds codes 28, 14 and 57 on the drawn core at tt, slow_cold
-       and fast_hot, within 0.46, 0.19 and 0.33 % of 32.768 kHz with 28, 14
-       and 6 codes to spare, and codes 31, 16 and 60 with the leaves
-       extracted, within 0.27, 0.04 and 0.10 % (``signoff sim`` of the trim
-       bench at each corner).
+       every corner: the main MIM is 18.05 by 11.15 um and gt_trim adds 63
+       units of 2.4 um, so at code 32 and 16 nA the drawn core runs at
+       31.38 kHz at tt, 4.2 % below 32.768 kHz, which leaves the trim's
+       upper half for fast_hot, and 25.48 kHz at slow_cold, 27.4 % above
+       the f16 limit (freq bench). The trim bench finds codes 28, 14 and 55
+       on the drawn core at tt, slow_cold and fast_hot, within 0.12, 0.10
+       and 0.08 % of 32.768 kHz with 28, 14 and 8 codes to spare, and codes
+       31, 16 and 58 with the leaves extracted, within 0.50, 0.32 and
+       0.14 % with 31, 16 and 5 to spare (``signoff sim`` of the trim bench
+       at each corner).
      - Row f16 (locked) at every corner on the extracted leaves and core;
        rows trim_error and trim_spare at every corner in both
        configurations.
@@ -378,9 +379,8 @@ it. Only the trim bank is built in this release.
        of the area that the plan assumed, and the steps are set by the
        parasitics rather than by matching.
      - The trim bank: trim_linear (trimdnl bench, 30 seeds at tt, leaves
-       extracted), every step between 0.92 and 1.06 C_unit with 2.2 um
-       units; the figure of the release is in the README. The planted fault
-       with bits 0 and 1 swapped fails it.
+       extracted), every step between 0.86 and 1.11 C_unit. The planted
+       fault with bits 0 and 1 swapped fails it (2.06).
    * - T4
      - A code applied at clk's rising edge releases a bottom plate 1 to 2 ns
        after rst starts to rise, with 0.2 to 0.45 V still on the unit. Once
@@ -424,9 +424,11 @@ on the way, each with its failure note.
        each other, so steps of C ranged from -0.64 to +0.67 of the mean
        step (estimate from the extracted capacitors).
      - trim_linear fails.
-     - A switch under every unit, so no plate net leaves its unit; the
-       static gate lines cross the array instead (failure note "Trim: plate
-       buses made the steps uneven").
+     - Plates kept local: bits 2 to 5 in groups of four units on one
+       switch, bit 1 a pair and bit 0 a single unit, with the static gate
+       lines crossing the array instead. A switch under every unit was
+       tried first and made every transient bench 1.9 times slower (failure
+       note "Trim: plate buses made the steps uneven").
      - trim_linear on the extracted bank.
    * - B2
      - C on vc read at 10 Hz counted part of every off bit as on, through
@@ -442,8 +444,20 @@ on the way, each with its failure note.
        code 32 had to stay within 5 % of 32.768 kHz at tt.
      - trim_error and trim_spare fail at fast_hot.
      - 2.4 um units and a smaller main MIM. The step at slow_cold is then
-       1.6 % of f, so the trim resolves slow_cold parts to 0.8 % in the
-       worst case, beyond the 0.5 % of trim_error; the three corners meet
-       the row by where their targets fall (failure note "Trim: the range
-       ran out at fast_hot").
+       1.6 to 1.7 % of f, so the trim resolves slow_cold parts to 0.85 % in
+       the worst case, beyond the 0.5 % of trim_error; the three corners
+       meet the row by where their targets fall, and tt with the leaves
+       extracted at 0.498 % (failure note "Trim: the range ran out at
+       fast_hot").
      - trim_error and trim_spare at every corner, leaves and core.
+   * - B4
+     - The model took V_od at code 32 for every code, so t_cmp scaled with
+       C, and at codes 0 and 63 it missed the transistors by up to 4.0 %
+       at fast_hot (model_trim, limit 3 %).
+     - model_trim fails at tt and fast_hot.
+     - A steeper ramp passes further beyond the trip within the
+       comparator's own delay. The model bench now drives the comparator
+       and one-shot with ideal ramps of the slopes of codes 0, 32 and 63 and
+       takes the ratio of each overdrive to code 32's; the model scales
+       V_od along the code by it.
+     - model_trim at every corner (model bench, leaves extracted).

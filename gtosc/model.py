@@ -36,6 +36,8 @@ TABLE = (
     Parameter("vinject_mv", "mV", 1e-3, "timing, start of the ramp less the drop across R_on"),
     Parameter("vod16_mv", "mV", 1e-3, "timing, ramp past Vtrip until rst rises at 16 nA"),
     Parameter("vod160_mv", "mV", 1e-3, "timing, ramp past Vtrip until rst rises at 160 nA"),
+    Parameter("vodratio0", "", 1.0, "slopes, V_od on code 0's ramp over V_od on code 32's, 16 nA"),
+    Parameter("vodratio63", "", 1.0, "slopes, V_od on code 63's ramp over V_od on code 32's, 16 nA"),
     Parameter("kos16", "", 1.0, "mirror, ios over iin at 16 nA"),
     Parameter("kos160", "", 1.0, "mirror, ios over iin at 160 nA"),
     Parameter("qos_fc", "fC", 1e-15, "timing, rst width at 16 and 160 nA"),
@@ -89,9 +91,19 @@ def ramp_time(p, current, code=RESET_CODE):
     return capacitance(p, current, code) * (trip_voltage(p, current) - reset_voltage(p, current)) / charge_current(p, current)
 
 
+def overdrive_ratio(p, code):
+    """V_od at a code over V_od at code 32, along the code between the ends of the trim.
+
+    A steeper ramp passes further beyond the trip within the comparator's own delay, so V_od does
+    not stay fixed when the code moves C."""
+    if code <= RESET_CODE:
+        return 1 + (p.vodratio0 - 1) * (RESET_CODE - code) / (RESET_CODE - CODES[0])
+    return 1 + (p.vodratio63 - 1) * (code - RESET_CODE) / (CODES[-1] - RESET_CODE)
+
+
 def comparator_time(p, current, code=RESET_CODE):
-    """t_cmp, in s: the ramp must pass the static trip by V_od before rst rises."""
-    overdrive = _between(p, current, p.si("vod16_mv"), p.si("vod160_mv"))
+    """t_cmp, in s: the ramp must pass the static trip by V_od(code) before rst rises."""
+    overdrive = _between(p, current, p.si("vod16_mv"), p.si("vod160_mv")) * overdrive_ratio(p, code)
     return capacitance(p, current, code) * overdrive / charge_current(p, current)
 
 
@@ -203,7 +215,7 @@ def _parameters(path, block):
 
 def check(p):
     """Reject parameters that give no ramp or no pulse."""
-    for name in ("i16_na", "c16_ff", "c160_ff", "cunit_ff", "kchg16", "kchg160", "kos16", "kos160", "qos_fc", "vdd_v"):
+    for name in ("i16_na", "c16_ff", "c160_ff", "cunit_ff", "vodratio0", "vodratio63", "kchg16", "kchg160", "kos16", "kos160", "qos_fc", "vdd_v"):
         if not getattr(p, name) > 0:
             raise MeasureError(f"parameter {name} = {getattr(p, name)} must be positive")
     if not p.i160_na > p.i16_na:

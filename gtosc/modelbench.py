@@ -377,6 +377,26 @@ def parameters(bench):
         c.append(c[-1])
         ends[code] = 1e15 * mean_over(swing, c, levels[16][0], trips[16])
     values["cunit_ff"] = (ends[TRIM_ENDS[1]] - ends[TRIM_ENDS[0]]) / (TRIM_ENDS[1] - TRIM_ENDS[0])
+
+    # Overdrive on ideal ramps of the slopes of codes 0, 32 and 63 at 16 nA, from 100 mV below the trip
+    net = values["kchg16"] * currents[16] - 1e-12 * values["leak_pa"]
+    capacitances = {TRIM_ENDS[0]: ends[TRIM_ENDS[0]], model.RESET_CODE: values["c16_ff"], TRIM_ENDS[1]: ends[TRIM_ENDS[1]]}
+    runs = []
+    for code, farads in capacitances.items():
+        start, end = trips[16] - 0.1, trips[16] + 0.2
+        runs.append(SLOPE_RUN.format(code=code, start=start, stop=(end - start) * 1e-15 * farads / net, end=end))
+    bench.run("slopes", "comparator and one-shot on ramps of three slopes", SLOPES.replace("{runs}", "".join(runs)))
+    overdrives = {}
+    for code in capacitances:
+        name = f"slope{code}.txt"
+        try:
+            overdrives[code] = overdrive(bench.read(name, ["vc", "rst"]), bench.vdd, trips[16])
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+        if not overdrives[code] > 0:
+            raise MeasureError(f"{name}: rst rises {-1e3 * overdrives[code]:.1f} mV before the static trip")
+    for code in TRIM_ENDS:
+        values[f"vodratio{code}"] = overdrives[code] / overdrives[model.RESET_CODE]
     values["ron_kohm"] = ron
     values["vinject_mv"] = 1e3 * float(np.mean(injected))
 
@@ -405,6 +425,64 @@ def parameters(bench):
         measured[f"tcmp{current}_ns"] = 1e9 * (rise - crossing)
         measured[f"tos{current}_ns"] = 1e9 * widths[current]
     return model.check(model.Parameters(**values)), measured
+
+
+# The comparator and one-shot on an ideal ramp of vc at the slopes of codes 0, 32 and 63 at 16 nA. The
+# ramp drives vc from a source, so the comparator's own kick on vc is left out; the model takes only the
+# ratio of each overdrive to code 32's from here, and code 32's overdrive from the timing deck.
+SLOPES = SUPPLIES + """
+xsink iin ref 0 gt_sink
+xmirror vdd iin chg x ios gt_mirror
+vchg chg 0 0.25
+xcomparator vdd 0 vc rst x trip gt_comparator
+xoneshot vdd 0 trip ios rst clk gt_oneshot
+cclk clk 0 20f
+.param vstart=0.4 tstop=10u vend=0.6
+vvc vc 0 pwl(0 {vstart} {tstop} {vend})
+
+* x high and trip low, the state the ramp meets, with Newton's 1000 iterations from the nodeset
+.nodeset v(x)={vdd} v(trip)=0
+.option gmin=1e-15 itl1=1000
+
+.control
+option method=gear
+option reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save vc rst
+{runs}
+.endc
+.end
+"""
+
+SLOPE_RUN = """
+echo "running code {code}"
+alterparam vstart = {start:.6f}
+alterparam tstop = {stop:.9g}
+alterparam vend = {end:.6f}
+reset
+tran 2n {stop:.9g} 0 2n
+wrdata slope{code}.txt vc rst
+"""
+
+
+def overdrive(waves, vdd, trip, near=0.02):
+    """vc past the static trip when rst rises through half the supply, in V.
+
+    The operating point can leave the one-shot's pulse running at the start, so only a rise after vc
+    comes within `near` of the trip counts, and rst must be low by then."""
+    t, vc, rst = waves["time"], waves["vc"], waves["rst"]
+    close = measure.crossings(t, vc, trip - near, "rise")
+    if close.size == 0:
+        raise MeasureError(f"vc does not reach {1e3 * near:.0f} mV below the static trip")
+    if np.interp(close[0], t, rst) > vdd / 2:
+        raise MeasureError(f"rst is still high {1e3 * near:.0f} mV below the static trip")
+    rises = measure.crossings(t, rst, vdd / 2, "rise")
+    rises = rises[rises > close[0]]
+    if rises.size == 0:
+        raise MeasureError("rst does not rise on the ramp")
+    return float(np.interp(rises[0], t, vc)) - trip
 
 
 def freq_deck():

@@ -9,7 +9,7 @@ from gtosc import MeasureError, model
 GROUPS = (
     ("C on vc", ("c16_ff", "c160_ff", "cunit_ff")),
     ("swing Vtrip - Vrst", ("vtrip16_mv", "vtrip160_mv", "ron_kohm", "vinject_mv")),
-    ("comparator overdrive V_od", ("vod16_mv", "vod160_mv")),
+    ("comparator overdrive V_od", ("vod16_mv", "vod160_mv", "vodratio0", "vodratio63")),
     ("one-shot t_os", ("kos16", "kos160", "qos_fc", "tos_fixed_ns")),
     ("charging current k_chg I - I_leak", ("kchg16", "kchg160", "leak_pa")),
 )

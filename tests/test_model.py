@@ -4,6 +4,7 @@ import dataclasses
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from gtosc import MeasureError, model, modelbench
@@ -160,7 +161,7 @@ def test_missing_parameter_file_fails(tmp_path):
         (lambda text: text + "c16_ff = 1000\n", "gives parameter c16_ff a second time"),
         (lambda text: text + "gain = 3\n", "unknown parameter 'gain'"),
         (lambda text: "", "missing parameter vdd_v"),
-        (lambda text: text + "\nvdd_v = 1.98\n", "block of line 22: missing parameter temp_c, "),
+        (lambda text: text + "\nvdd_v = 1.98\n", "block of line 24: missing parameter temp_c, "),
         (lambda text: text.replace("c16_ff = 1000", "c16_ff = -1000"), "c16_ff = -1000.0 must be positive"),
         (lambda text: text.replace("leak_pa = 0", "leak_pa = 20000"), "leakage exceeds ichg"),
         (lambda text: text.replace("vtrip16_mv = 450", "vtrip16_mv = -50"), "trip lies below the reset level"),
@@ -245,3 +246,30 @@ def test_point_runs_at_its_own_temperature(tmp_path, empty_bench):
     # A deck that ran at another temperature fails
     with pytest.raises(MeasureError, match=r"ran at \[27.0\] C, not at 70 C"):
         point.run("probe", "probe", deck.replace("{setting}", "set temp = 27\n"))
+
+
+def test_overdrive_follows_the_code_between_its_ends(known):
+    # V_od 60 mV at 16 nA and code 32, 0.8 of that on code 0's ramp and 1.2 on code 63's
+    steep = dataclasses.replace(known, vodratio0=0.8, vodratio63=1.2)
+    assert model.overdrive_ratio(steep, 16) == pytest.approx(0.9)
+    assert model.overdrive_ratio(steep, 63) == pytest.approx(1.2)
+    expected = 0.712e-12 * 0.8 * 0.060 / 16e-9
+    assert model.comparator_time(steep, 16e-9, 0) == pytest.approx(expected, rel=1e-9)
+    assert model.comparator_time(steep, 16e-9) == model.comparator_time(known, 16e-9)
+
+
+def test_overdrive_skips_a_pulse_left_by_the_operating_point():
+    # vc from 350 to 650 mV in 30 us; rst starts half way up from the operating point, falls at 1 us and
+    # rises again when vc is 40 mV past a 500 mV trip
+    t = np.linspace(0, 30e-6, 3001)
+    vc = 0.35 + 0.3 * t / 30e-6
+    rst = np.where(t < 1e-6, 0.7, 0.0) + np.where(vc > 0.54, 1.8, 0.0)
+    waves = {"time": t, "vc": vc, "rst": rst}
+    assert modelbench.overdrive(waves, 1.8, 0.5) == pytest.approx(0.040, abs=2e-4)
+
+
+def test_overdrive_fails_when_rst_stays_high():
+    t = np.linspace(0, 30e-6, 3001)
+    waves = {"time": t, "vc": 0.35 + 0.3 * t / 30e-6, "rst": np.full(t.size, 1.8)}
+    with pytest.raises(MeasureError, match="still high"):
+        modelbench.overdrive(waves, 1.8, 0.5)

@@ -5,7 +5,7 @@
 The planted fault oneshot_large_capacitor draws the one-shot's timing capacitor at 1 x 20 um, which
 lengthens t_os by about 10 us a period at slow_cold. Before the trim bank it was caught only at
 slow_cold, where f16 fell to 19.68 kHz against the 20 kHz limit. With the trim bank at code 32 the
-same fault gives 20.72 kHz at slow_cold (`signoff sim signoff/gt_osc.toml freq --corner slow_cold` on
+same fault gives 20.68 kHz at slow_cold (`signoff sim signoff/gt_osc.toml freq --corner slow_cold` on
 a copy with the patch applied, leaves extracted), so f16 passes and the fault is missed.
 
 ## Cause
