@@ -17,6 +17,13 @@ ROOT = Path(__file__).resolve().parents[1]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 ANALYSIS_TEMP = re.compile(r"analysis at TEMP = (\S+)")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+# Control lines of every transient deck of the command benches
+TRANSIENT = """option method=gear
+option reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+"""
 
 
 class Bench:

@@ -10,7 +10,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 from gtosc import MeasureError, jitter, measure, model, post, read_text, trim, wave, wiring  # noqa: E402
-from gtosc.bench import Bench  # noqa: E402
+from gtosc.bench import TRANSIENT, Bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CURRENTS = (16, 160)
@@ -213,12 +213,7 @@ cphi2 phi2 0 20f
 .ic v(vc)=0 v(trip)={vdd}
 
 .control
-option method=gear
-option reltol=1e-4
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-save vc rst
+""" + TRANSIENT + """save vc rst
 
 * two ramps and three pulses at each current
 echo "running 16 nA"
@@ -445,12 +440,7 @@ vvc vc 0 pwl(0 {vstart} {tstop} {vend})
 .option gmin=1e-15 itl1=1000
 
 .control
-option method=gear
-option reltol=1e-4
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-save vc rst
+""" + TRANSIENT + """save vc rst
 {runs}
 .endc
 .end

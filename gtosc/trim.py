@@ -13,7 +13,7 @@ from pathlib import Path
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from gtosc import MeasureError, measure, read_text  # noqa: E402
-from gtosc.bench import ROOT, SPICEINIT, Bench  # noqa: E402
+from gtosc.bench import ROOT, SPICEINIT, TRANSIENT, Bench  # noqa: E402
 
 TARGET_HZ = 32768.0
 LOWEST = 0
@@ -59,12 +59,7 @@ xcode vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 gt_code code={code}
 .save v(clk) i(viin)
 
 .control
-option method=gear
-option reltol=1e-4
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-
+""" + TRANSIENT + """
 * Cap the step at 2 ns, as in the freq bench, so the toggle cannot resolve to the wrong state.
 tran 10n STOPu 0 2n
 let iin = i(viin)
