@@ -75,10 +75,10 @@ one corner a run, on the drawing with the trim bank. "Extracted" is the leaves e
 | start after a late 16 nA current (periods) | startup | 5 | 3.27 | 3.11 | 3.38 |
 | restart with vc at vdd, trip high, rst low (periods) | recover | 5 | 0.90 | 0.93 | 0.84 |
 | period sigma over mean, 30 seeds at 16 nA (%) | mismatch | 3 | 0.95 | | |
-| model against transistors at 16 nA (%) | model | 3 | MODEL16 |
-| model against transistors at 160 nA (%) | model | 3 | MODEL160 |
-| model against transistors at codes 0 and 63, 16 nA, worse (%) | model | 3 | MODELTRIM |
-| period jitter at 16 nA, estimate from .noise (% rms) | model | 0.1, stretch | JITTER |
+| model against transistors at 16 nA (%) | model | 3 | 0.17 | 0.17 | 0.24 |
+| model against transistors at 160 nA (%) | model | 3 | 0.21 | 0.11 | 0.24 |
+| model against transistors at codes 0 and 63, 16 nA, worse (%) | model | 3 | 0.59 | 0.12 | 1.21 |
+| period jitter at 16 nA, estimate from .noise (% rms) | model | 0.1, stretch | 0.054 | 0.047 | 0.066 |
 
 The trim, from the trim bench (the code closest to 32.768 kHz at 16 nA, found on transistor runs) and
 the trimdnl bench:
@@ -177,8 +177,10 @@ the block benches and the freq and edges benches at the four crossings of the co
 bench on the extracted core there, outside CI, and its results are recorded in `doc/crossings.md`.
 `make plots` redraws the committed plots. The frequency model, its bench and the jitter estimate are
 described in `doc/datasheet.md`. The model gives f(I, vdd, T) from 16 to 160 nA over 1.62 to 1.98 V
-and 0 to 70 C at each corner's process, and stays within 0.28 % of the supply and temp benches at
-their points (model, supply and temp benches at each corner, extracted leaves).
+and 0 to 70 C at each corner's process, and stays within 0.33 % of the supply and temp benches at
+their points (model, supply and temp benches at each corner, extracted leaves). It gives f at every
+trim code from C(code) = C(32) + (code - 32) C_unit and the comparator's overdrive along the code, and
+stays within 1.21 % of the transistors at codes 0 and 63 (model bench, extracted leaves).
 
 ## Layout of the repository
 

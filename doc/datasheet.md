@@ -98,8 +98,8 @@ plate's own parasitic, about 1.9 fF a unit, which every group of four carries al
 
 | figure | bench | limit | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|---|---|
-| C on vc at codes 0, 32 and 63, 16 nA, extracted | model | | CODESC_TT | CODESC_SC | CODESC_FH | fF |
-| C_unit, the mean step of C, extracted | model | | CUNIT_TT | CUNIT_SC | CUNIT_FH | fF |
+| C on vc at codes 0, 32 and 63, 16 nA, extracted | model | | 569, 962, 1339 | 623, 1099, 1556 | 518, 839, 1147 | fF |
+| C_unit, the mean step of C, extracted | model | | 12.24 | 14.81 | 9.99 | fF |
 | frequency at codes 0 and 63, 16 nA, extracted | trim | | 51.7, 23.8 | 43.9, 18.8 | 63.4, 31.5 | kHz |
 | best code for 32.768 kHz, extracted | trim | | 31 | 16 | 58 | |
 | its error from 32.768 kHz, extracted | trim | 0.5 | 0.50 | 0.32 | 0.14 | % |
@@ -142,10 +142,11 @@ trim bench's transistor runs, both with the leaves extracted (`make plots`). `ma
 ![frequency against control current](curve.png)
 
 The points come from the curve bench at each corner and the dashed lines from the frequency model
-with the parameters of the model bench at the same corner, both with the leaves extracted. Between
-16 and 160 nA the model, drawn at the nominal current, stays within 0.9 % of the curve bench's points
-at tt; the bench sink draws about 1 % more than its setting, and at the sink's own current the model
-stays within 0.25 % of every point at every corner (curve and model benches, extracted leaves). The
+with the parameters of the model bench at the same corner, both with the leaves extracted, at code 32.
+Between 16 and 160 nA the model, drawn at the nominal current, stays within 0.9 % of the curve bench's
+points at every corner; the bench sink draws about 1 % more than its setting, and with the sink's
+measured share at 16 nA applied to every setting the model stays within 0.6 % of every point (curve
+and model benches, extracted leaves). The
 frequency rises a little slower than the current, because the comparator's trip rises by 96 to
 116 mV over the decade (model bench's trip deck).
 
@@ -202,16 +203,18 @@ whole oscillator drew at the corner, beside the transistors'.
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| model against transistors at 16 nA (%) | 3 | 0.12 | 0.14 | 0.17 |
-| model against transistors at 160 nA (%) | 3 | 0.24 | 0.13 | 0.28 |
-| C, 16 nA (fF) | | 1053 | 1176 | 938 |
+| model against transistors at 16 nA, code 32 (%) | 3 | 0.17 | 0.17 | 0.24 |
+| model against transistors at 160 nA, code 32 (%) | 3 | 0.21 | 0.11 | 0.24 |
+| model against transistors at codes 0 and 63, 16 nA, worse (%) | 3 | 0.59 | 0.12 | 1.21 |
+| C, 16 nA, code 32 (fF) | | 962 | 1099 | 839 |
 | Vtrip at 16 and 160 nA (mV) | | 449, 551 | 497, 593 | 383, 498 |
-| V_od at 16 and 160 nA (mV) | | 44.1, 57.6 | 41.6, 53.4 | 47.8, 62.5 |
-| Q_os (fC) and t_fixed (ns) | | 7.38, 30.8 | 8.02, 51.2 | 6.30, 32.9 |
+| V_od at 16 and 160 nA, code 32 (mV) | | 46.1, 60.3 | 43.0, 55.2 | 50.6, 66.1 |
+| V_od at codes 0 and 63 over V_od at code 32 | | 1.28, 0.85 | 1.29, 0.85 | 1.26, 0.86 |
+| Q_os (fC) and t_fixed (ns) | | 7.36, 31.0 | 8.02, 51.1 | 6.27, 33.9 |
 
 The figures are from the model bench at each corner with the leaves extracted. The comparator's
-delay is 7 to 11 % of the period at 16 nA, because the ramp must pass the static trip by 42 to 48 mV
-before x falls, so the model keeps it as its own term.
+delay is 8 to 11 % of the period at 16 nA and code 32, because the ramp must pass the static trip by
+43 to 51 mV before x falls, so the model keeps it as its own term.
 
 ### Supply and temperature
 
@@ -223,9 +226,9 @@ supply). The transistor figures in parentheses come from those two benches at th
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| frequency change from 1.62 to 1.98 V at 27 C, model (supply bench) (%) | 0.45 (0.49) | 0.42 (0.50) | 0.34 (0.42) |
-| frequency drift from 0 to 70 C, model (temp bench) (%) | 14.32 (14.22) | 13.69 (13.66) | 14.80 (14.74) |
-| largest difference from the transistors over the six points (%) | 0.15 | 0.28 | 0.22 |
+| frequency change from 1.62 to 1.98 V at 27 C, model (supply bench) (%) | 0.39 (0.44) | 0.40 (0.46) | 0.28 (0.38) |
+| frequency drift from 0 to 70 C, model (temp bench) (%) | 14.08 (14.01) | 13.56 (13.52) | 14.51 (14.42) |
+| largest difference from the transistors over the six points (%) | 0.20 | 0.33 | 0.29 |
 
 The figures are from `signoff sim` runs of the model, supply and temp benches at each corner, with the
 leaves extracted. At slow_cold and fast_hot, the points at 27 C and 1.80 V move both the supply and
@@ -245,12 +248,12 @@ and the reset switch's leakage noise during the ramp is not counted.
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| period jitter, rms over the period, estimate (%) | 0.1, stretch | 0.058 | 0.050 | 0.073 |
-| charging copy over the ramp (%) | | 0.044 | 0.039 | 0.051 |
-| comparator at the trip (%) | | 0.031 | 0.025 | 0.042 |
-| one-shot copy over the pulse (%) | | 0.010 | 0.008 | 0.012 |
-| comparator copy (%) | | 0.016 | 0.013 | 0.023 |
-| reset kT/C (%) | | 0.012 | 0.010 | 0.016 |
+| period jitter, rms over the period, estimate (%) | 0.1, stretch | 0.054 | 0.047 | 0.066 |
+| charging copy over the ramp (%) | | 0.045 | 0.040 | 0.053 |
+| comparator at the trip (%) | | 0.023 | 0.018 | 0.030 |
+| one-shot copy over the pulse (%) | | 0.010 | 0.009 | 0.013 |
+| comparator copy (%) | | 0.012 | 0.009 | 0.017 |
+| reset kT/C (%) | | 0.009 | 0.008 | 0.012 |
 
 The figures are from the model bench at each corner, with the leaves extracted. Every integral runs from 1 Hz to 100 MHz, and the
 comparator's bandwidth is taken as 1 / (2 t_cmp,static), where t_cmp,static is the time the ramp takes
