@@ -322,7 +322,8 @@ wiring (``layout/gt_osc.py``), and each is covered by the run named beside it. F
      - The MIM lies over the mirror's matched units, which carry only the
        quiet nets iin, ain, achg and vdd and the ichg node that is vc
        itself; no logic stands under it. The logic leaves share one row
-       under the mirror. The core is 101.4 um by 27.9 um, 2828 um2.
+       under the mirror. The core is 101.4 um by 27.9 um, 2828 um2, and
+       5055 um2 with the trim bank on top.
      - Project row area in ``signoff/gt_osc_core.toml`` (gt_osc.area_um2
        from the LVS check of the core), met.
 
@@ -461,3 +462,12 @@ on the way, each with its failure note.
        takes the ratio of each overdrive to code 32's; the model scales
        V_od along the code by it.
      - model_trim at every corner (model bench, leaves extracted).
+
+The centring moved C on vc at code 32 from 1053 to 962 fF at tt (model bench, leaves extracted), and
+its effect on the figures that follow C is small. Drift from 0 to 70 C is 14.0, 13.5 and 14.4 % at tt,
+slow_cold and fast_hot (temp bench, leaves extracted), against 14.2, 13.7 and 14.7 % before. The jitter
+estimate is 0.054, 0.047 and 0.066 % against 0.058, 0.050 and 0.073 %, because the charging copy's
+noise is integrated over a shorter ramp. The ratio f(160 nA) / f(16 nA) is 8.01, 8.20 and 7.62 against
+8.01, 8.21 and 7.62 (freq bench, leaves extracted). The charge beyond the two mirror branches is the
+same in fC, so its share of C times the swing grows with the smaller C: 91, 68 and 134 % on the
+extracted core against 84, 64 and 122 %.

@@ -110,6 +110,10 @@ the area):
 | charge beyond the two mirror branches (%) | 50, stretch | 91 | 68 | 134 |
 | core area (um2) | 6400, budget of the architecture | 5055 | | |
 
+The trim bank costs 2227 um2 of the core's area (2828 um2 before it). The planted faults are listed
+with the configurations; trim_bits_swapped fails trim_linear, and oneshot_large_capacitor, which f16
+caught at slow_cold before the trim bank, is no longer caught and stands in `signoff/pending`.
+
 The trim is a bank of 63 MIM unit squares on vc (gt_trim), 2.4 um each, switched at their bottom
 plates by NMOS whose gates are trim_in0 to trim_in5. At code 32, the reset code of the register that
 will drive it, the drawn core runs 4.2 % below 32.768 kHz at tt, because fast_hot needs most of the
