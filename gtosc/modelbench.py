@@ -548,7 +548,7 @@ def main():
         # Whole oscillator at the ends of the trim, 16 nA, each run as long as the model's period allows
         for code in TRIM_ENDS:
             expected = 1 / model.frequency(found, 16e-9, bench.vdd, bench.temp, code)
-            transistors, iin = trim.run_code(bench, code, trim.stop_us(code, {code: 1.1 * expected}))
+            transistors, iin = trim.run_code(bench, code, trim.stop_for(1.1 * expected))
             predicted = model.frequency(found, iin, bench.vdd, bench.temp, code)
             errors[f"code{code}"] = 100 * abs(predicted - transistors) / transistors
             figures += [(f"f16_code{code}_model_khz", predicted / 1e3), (f"f16_code{code}_tran_khz", transistors / 1e3)]

@@ -166,7 +166,6 @@ def across(supply_folders, temperature_folders, models, output):
 
 
 CORNER_VDD = {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
-TARGET_KHZ = 32.768
 TRIM_POINT = re.compile(r"^f_code(\d+)_khz = (\S+)\s*$", re.MULTILINE)
 
 
@@ -190,6 +189,7 @@ def trim(models, logs, output):
     import matplotlib.pyplot as plt
 
     from gtosc import model
+    from gtosc import trim as trim_search
 
     fig, axis = plt.subplots(figsize=(5, 3.6), dpi=80)
     colours = {}
@@ -207,7 +207,7 @@ def trim(models, logs, output):
         axis.plot(list(points), list(points.values()), marker="o", markersize=4, linewidth=0, color=colours.get(path.parent.name), label=f"{path.parent.name}, transistors")
 
     # Mark the target
-    axis.axhline(TARGET_KHZ, color="grey", linewidth=1, alpha=0.6)
+    axis.axhline(trim_search.TARGET_HZ / 1e3, color="grey", linewidth=1, alpha=0.6)
     axis.set_xlim(0, 63)
     axis.set_xticks([0, 8, 16, 24, 32, 40, 48, 56, 63])
     axis.tick_params(labelsize=8)

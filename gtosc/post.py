@@ -10,7 +10,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from gtosc import MeasureError, measure, read_assignments, read_text, wave  # noqa: E402
+from gtosc import MeasureError, measure, model, read_assignments, read_text, wave  # noqa: E402
 
 COUNT = 4
 SETTLED_COUNT = 8
@@ -19,7 +19,7 @@ FREQ_COLUMNS = ("clk", "phi1", "phi2", "rst", "trip", "vc", "idd", "iin")
 SUPPLY_FILES = {"162": 1.62, "180": 1.80, "198": 1.98}
 TEMPERATURES = ("0", "27", "70")
 CURRENTS = ("16", "25", "40", "63", "100", "160")
-TRIM_CODES = 64
+TRIM_CODES = len(model.CODES)
 
 
 @contextmanager

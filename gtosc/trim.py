@@ -12,12 +12,12 @@ from pathlib import Path
 # Hold numpy's BLAS to one thread, because it starts one per core at import and the bench needs none
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from gtosc import MeasureError, measure, read_text  # noqa: E402
+from gtosc import MeasureError, measure, model, read_text  # noqa: E402
 from gtosc.bench import ROOT, SPICEINIT, TRANSIENT, Bench  # noqa: E402
 
 TARGET_HZ = 32768.0
-LOWEST = 0
-HIGHEST = 63
+LOWEST = model.CODES[0]
+HIGHEST = model.CODES[-1]
 RUN_LIMIT = 12
 MIN_PERIODS = 3
 JOBS = 4
@@ -283,7 +283,12 @@ def stop_us(code, periods):
         estimate = periods[high] + (periods[high] - periods[low]) * (code - high) / (high - low)
     else:
         return STOP_US
-    return round(min(max(STOP_PERIODS * estimate * 1e6, STOP_MIN_US), STOP_US))
+    return stop_for(estimate)
+
+
+def stop_for(period):
+    """Length of a run in us for a period (s) estimated from above: 4.5 periods, within the bounds."""
+    return round(min(max(STOP_PERIODS * period * 1e6, STOP_MIN_US), STOP_US))
 
 
 def run_code(bench, code, stop=STOP_US):

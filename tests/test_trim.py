@@ -235,3 +235,9 @@ def test_run_length_follows_the_runs_so_far():
     assert trim.stop_us(0, {63: 40e-6}) == 180
     assert trim.stop_us(30, {63: 40e-6, 0: 20e-6}) == round(4.5 * (20 + 20 * 30 / 63))
     assert trim.stop_us(1, {63: 40e-6, 0: 2e-6}) == trim.STOP_MIN_US
+
+
+def test_run_length_for_an_estimated_period():
+    assert trim.stop_for(30e-6) == 135
+    assert trim.stop_for(1e-6) == trim.STOP_MIN_US
+    assert trim.stop_for(1e-3) == trim.STOP_US
