@@ -462,6 +462,12 @@ on the way, each with its failure note.
        takes the ratio of each overdrive to code 32's; the model scales
        V_od along the code by it.
      - model_trim at every corner (model bench, leaves extracted).
+   * - B5
+     - 0.5 % of 32.768 kHz was stated for every part but holds only at the
+       bench sink's current, 1 % above 16 nA.
+     - Misleads a user.
+     - Documents give half a step, 1.13 to 1.73 %.
+     - Documents only.
 
 The centring moved C on vc at code 32 from 1053 to 962 fF at tt (model bench, leaves extracted), and
 its effect on the figures that follow C is small. Drift from 0 to 70 C is 14.0, 13.5 and 14.4 % at tt,

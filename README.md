@@ -8,9 +8,9 @@ only while the ramp is near its trip point. A regenerative path from that drain 
 snaps the edge, a one-shot starved by a third copy empties the capacitor, and the reset pulse clears
 the comparator, so every ramp starts from the same state. A toggle turns the pulse train into two
 non-overlapping phases. At 16 nA of control current and the reset trim code 32 it runs near
-31.4 kHz and draws about 46 nA from vdd in all (freq bench at tt on the extracted core), a code
-within 0.5 % of 32.768 kHz is found at every corner, and its frequency follows the control current
-from 16 to 160 nA.
+31.4 kHz and draws about 46 nA from vdd in all (freq bench at tt on the extracted core), the trim
+reaches 32.768 kHz at every corner to within half of its 1.13 to 1.73 % step, and its frequency
+follows the control current from 16 to 160 nA.
 
 ## Block diagram
 
@@ -86,11 +86,11 @@ the trimdnl bench:
 | figure | bench | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | best code, extracted | trim | | 31 | 16 | 58 |
-| its error from 32.768 kHz, extracted (%) | trim | 0.5 | 0.50 | 0.32 | 0.14 |
+| its error from 32.768 kHz at the bench sink's current, extracted (%) | trim | 0.5 | 0.50 | 0.32 | 0.14 |
 | step of f at that code, extracted (%) | trim | | 1.13 | 1.73 | 0.76 |
 | codes to spare at the nearer end, extracted | trim | 2 | 31 | 16 | 5 |
 | best code, extracted core | trim | | 28 | 14 | 55 |
-| its error from 32.768 kHz, extracted core (%) | trim | 0.5 | 0.12 | 0.10 | 0.08 |
+| its error from 32.768 kHz at the bench sink's current, extracted core (%) | trim | 0.5 | 0.12 | 0.10 | 0.08 |
 | step of f at that code, extracted core (%) | trim | | 1.14 | 1.64 | 0.86 |
 | codes to spare at the nearer end, extracted core | trim | 2 | 28 | 14 | 8 |
 | frequency at codes 0 and 63, extracted (kHz) | trim | | 51.7, 23.8 | 43.9, 18.8 | 63.4, 31.5 |
@@ -118,7 +118,8 @@ The trim is a bank of 63 MIM unit squares on vc (gt_trim), 2.4 um each, switched
 plates by NMOS whose gates are trim_in0 to trim_in5. At code 32, the reset code of the register that
 will drive it, the drawn core runs 4.2 % below 32.768 kHz at tt, because fast_hot needs most of the
 bank's upper half, and the margin of f16 above its lower limit at slow_cold has grown from 19.9 % to
-27.4 %. The trim bench finds a code within 0.5 % of 32.768 kHz at every corner on the leaves and on the
+27.4 %. At the bench sink's current, about 1 % above 16 nA, the trim bench finds a code within 0.5 % of
+32.768 kHz at every corner. At 16 nA the best code misses 0.5 % at tt and slow_cold on the extracted
 core. The step at slow_cold is 1.6 to 1.7 % of f, so a part there is trimmed to 0.85 % in the worst
 case; the rows are met at the three corners by where each corner's target falls between two codes,
 and with the leaves extracted the tt corner lands at 0.498 %. The design review and the failure note

@@ -3,9 +3,9 @@
 gt_osc is a current-tuned relaxation oscillator for always-on timers on SKY130. The chip sinks a
 control current from iin, and the oscillator runs from 31.4 kHz at 16 nA to 251 kHz at 160 nA at the
 typical corner and the reset trim code 32. A 6-bit trim of the timing capacitor brings it to within
-0.5 % of 32.768 kHz at 16 nA at every corner. It draws 46.3 nA from vdd at 16 nA (freq bench at tt,
-extracted core). The comparator draws current only while the ramp is at its trip point, and every
-other gate switches once or twice a period.
+half a step, 1.13 to 1.73 % of f, of 32.768 kHz at 16 nA at every corner. It draws 46.3 nA from vdd
+at 16 nA (freq bench at tt, extracted core). The comparator draws current only while the ramp is at
+its trip point, and every other gate switches once or twice a period.
 
 The core is drawn, and every figure on this page names its bench, run by `signoff sim CONFIG BENCH
 --corner CORNER`, and its netlist. "Extracted" figures come from `signoff/gt_osc.toml` with each leaf
@@ -102,11 +102,11 @@ plate's own parasitic, about 1.9 fF a unit, which every group of four carries al
 | C_unit, the mean step of C, extracted | model | | 12.24 | 14.81 | 9.99 | fF |
 | frequency at codes 0 and 63, 16 nA, extracted | trim | | 51.7, 23.8 | 43.9, 18.8 | 63.4, 31.5 | kHz |
 | best code for 32.768 kHz, extracted | trim | | 31 | 16 | 58 | |
-| its error from 32.768 kHz, extracted | trim | 0.5 | 0.50 | 0.32 | 0.14 | % |
+| its error from 32.768 kHz at the bench sink's current, extracted | trim | 0.5 | 0.50 | 0.32 | 0.14 | % |
 | step of f at that code, extracted | trim | | 1.13 | 1.73 | 0.76 | % |
 | codes to spare at the nearer end, extracted | trim | 2 | 31 | 16 | 5 | |
 | best code for 32.768 kHz, extracted core | trim | | 28 | 14 | 55 | |
-| its error from 32.768 kHz, extracted core | trim | 0.5 | 0.12 | 0.10 | 0.08 | % |
+| its error from 32.768 kHz at the bench sink's current, extracted core | trim | 0.5 | 0.12 | 0.10 | 0.08 | % |
 | step of f at that code, extracted core | trim | | 1.14 | 1.64 | 0.86 | % |
 | codes to spare at the nearer end, extracted core | trim | 2 | 28 | 14 | 8 | |
 | steps of C between neighbouring codes, 30 seeds, extracted | trimdnl | 0.5 to 1.5 | 0.86 to 1.11 | | | C_unit |
@@ -124,8 +124,9 @@ The bank is sized for fast_hot, where the trip swing is lowest and a unit square
 nominal capacitance (the kit's MIM width offset moves with the cap corner), so fast_hot needs most of
 the codes above 32 while slow_cold uses the codes near 15. At slow_cold a step is 1.6 to 1.7 % of f,
 so a part there is trimmed to within 0.85 % in the worst case. The trim rows are met at the three
-corners because of where each corner's target falls between two codes: with the leaves extracted the
-tt corner lands at 0.498 %.
+corners because of where each corner's target falls between two codes at the bench sink's current,
+about 1 % above 16 nA. At 16 nA the tt and slow_cold corners miss 0.5 % on the extracted core. With
+the leaves extracted the tt corner lands at 0.498 %.
 
 trim_in is static in this release. A code changed while the oscillator runs is applied at once, and a
 plate released with charge on its units returns that charge over many periods; the register of the
